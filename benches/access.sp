@@ -1,0 +1,20 @@
+* dingo-bank read access, clock at the macro pin to data_out, fast mode at 50 MHz
+.param supply = {vdd}
+.param period = 20n
+.param mode_level = 0
+.include $ROOT/benches/read_path.spice
+
+.save v(clk) v(data_out0) v(data_out1)
+.tran 10p {7.5*period} 0 20p
+
+* Word 1 follows word 0 (column 1 reads a 1 right after a 0), word 2 is read after its write,
+* and word 1 again after that write. A wrong bit leaves its measure without a crossing, which
+* fails the run.
+.meas tran one_fall_a trig v(clk) val={supply/2} rise=4 targ v(data_out0) val={supply/2} td={3.5*period} fall=1
+.meas tran two_rise_a trig v(clk) val={supply/2} rise=4 targ v(data_out1) val={supply/2} td={3.5*period} rise=1
+.meas tran one_rise_b trig v(clk) val={supply/2} rise=6 targ v(data_out0) val={supply/2} td={5.5*period} rise=1
+.meas tran two_fall_b trig v(clk) val={supply/2} rise=6 targ v(data_out1) val={supply/2} td={5.5*period} fall=1
+.meas tran one_fall_c trig v(clk) val={supply/2} rise=7 targ v(data_out0) val={supply/2} td={6.5*period} fall=1
+.meas tran two_rise_c trig v(clk) val={supply/2} rise=7 targ v(data_out1) val={supply/2} td={6.5*period} rise=1
+.meas tran access_ns param='1e9 * max(max(max(one_fall_a, two_rise_a), max(one_rise_b, two_fall_b)), max(one_fall_c, two_rise_c))'
+.end

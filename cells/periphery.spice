@@ -1,0 +1,143 @@
+* Macro periphery: sequencer, row decoder, delay line and reference
+.include row_decoder.spice
+.include delay_line.spice
+.include reference.spice
+
+* Control buffer after a bridge output, for loads up to about 50 fF
+.subckt periphery_buffer input output vdd vss
+XN1 middle input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XP1 middle input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XN2 output middle vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+.ends periphery_buffer
+
+* The deck passes its own supply, {vdd} or {vdd_lv}. It sets the bridge levels and picks the
+* sequencer delay of the mode, since fast mode never runs below 1.62 V and low-voltage mode
+* never above 1.6 V.
+.subckt periphery clk reset_n enable write address0 address1 address2 address3
++ data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15
++ mode ibias
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ precharge_n sense_enable vref
++ data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15
++ vdd vss params: supply=0
+
+* Sequencer clock to output, from the ss Liberty tables of sky130_fd_sc_hd at the mode's
+* supply, with 0.1 ns on the clock pin:
+*   clkbuf_16 clock root into 23 clock pins and wire (65 fF), dfxtp_1 into buf_4 and wire (6 fF),
+*   buf_4 into the wire to the buffers below (20 fF)
+*   fast mode, ss_n40C_1v60: 0.313 + 0.772 + 0.282 = 1.368 ns, output slew 0.140 ns
+*     (ss_100C_1v60 gives 1.236 ns)
+*   low-voltage mode, ss_n40C_1v40: 0.482 + 1.432 + 0.479 = 2.393 ns, output slew 0.247 ns
+*     (ss_100C_1v40 gives 1.758 ns)
+* The phase outputs leave through the clock gate (clkbuf_16, and2_1, buf_4: 1.029 and 1.744 ns)
+* ahead of the flops, but d_cosim has one delay, so every output takes the flop path above.
+* The output ramps are the slews over 20-80 %, stretched to full swing, and half of each ramp
+* is taken off the d_cosim delay.
+.param lv_run = {supply < 1.61 ? 1 : 0}
+.param output_ramp = {lv_run ? 0.412n : 0.233n}
+.param sequencer_delay = {lv_run ? 2.187n : 1.251n}
+
+* input pins, a standard-cell input and wire each
+cpin_clk clk vss 5f
+cpin_reset_n reset_n vss 5f
+cpin_enable enable vss 5f
+cpin_write write vss 5f
+cpin_mode mode vss 5f
+cpin_address0 address0 vss 5f
+cpin_address1 address1 vss 5f
+cpin_address2 address2 vss 5f
+cpin_address3 address3 vss 5f
+cpin_data_in0 data_in0 vss 5f
+cpin_data_in1 data_in1 vss 5f
+cpin_data_in2 data_in2 vss 5f
+cpin_data_in3 data_in3 vss 5f
+cpin_data_in4 data_in4 vss 5f
+cpin_data_in5 data_in5 vss 5f
+cpin_data_in6 data_in6 vss 5f
+cpin_data_in7 data_in7 vss 5f
+cpin_data_in8 data_in8 vss 5f
+cpin_data_in9 data_in9 vss 5f
+cpin_data_in10 data_in10 vss 5f
+cpin_data_in11 data_in11 vss 5f
+cpin_data_in12 data_in12 vss 5f
+cpin_data_in13 data_in13 vss 5f
+cpin_data_in14 data_in14 vss 5f
+cpin_data_in15 data_in15 vss 5f
+
+* sequencer
+abridge_in [clk reset_n enable write address0 address1 address2 address3
++ data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15 mode]
++ [clk_d reset_n_d enable_d write_d address0_d address1_d address2_d address3_d
++ data_in0_d data_in1_d data_in2_d data_in3_d data_in4_d data_in5_d data_in6_d data_in7_d data_in8_d data_in9_d data_in10_d data_in11_d data_in12_d data_in13_d data_in14_d data_in15_d mode_d] bridge_in
+.model bridge_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=1p fall_delay=1p
+
+asequencer [clk_d reset_n_d enable_d write_d address0_d address1_d address2_d address3_d
++ data_in0_d data_in1_d data_in2_d data_in3_d data_in4_d data_in5_d data_in6_d data_in7_d data_in8_d data_in9_d data_in10_d data_in11_d data_in12_d data_in13_d data_in14_d data_in15_d mode_d]
++ [precharge_n_d read_enable_d write_enable_d sense_start_d mode_q_d
++ address_q0_d address_q1_d address_q2_d address_q3_d
++ data_q0_d data_q1_d data_q2_d data_q3_d data_q4_d data_q5_d data_q6_d data_q7_d data_q8_d data_q9_d data_q10_d data_q11_d data_q12_d data_q13_d data_q14_d data_q15_d] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay={sequencer_delay}
+
+abridge_out [precharge_n_d read_enable_d write_enable_d sense_start_d mode_q_d
++ address_q0_d address_q1_d address_q2_d address_q3_d
++ data_q0_d data_q1_d data_q2_d data_q3_d data_q4_d data_q5_d data_q6_d data_q7_d data_q8_d data_q9_d data_q10_d data_q11_d data_q12_d data_q13_d data_q14_d data_q15_d]
++ [precharge_n_a read_enable_a write_enable_a sense_start_a mode_q_a
++ address_q0_a address_q1_a address_q2_a address_q3_a
++ data_q0_a data_q1_a data_q2_a data_q3_a data_q4_a data_q5_a data_q6_a data_q7_a data_q8_a data_q9_a data_q10_a data_q11_a data_q12_a data_q13_a data_q14_a data_q15_a] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={supply} out_undef={supply/2}
++ t_rise={output_ramp} t_fall={output_ramp}
+
+* control buffers
+xbuffer_precharge precharge_n_a precharge_request vdd vss periphery_buffer
+xbuffer_read read_enable_a read_enable vdd vss periphery_buffer
+xbuffer_write write_enable_a write_enable vdd vss periphery_buffer
+xbuffer_sense sense_start_a sense_start vdd vss periphery_buffer
+xbuffer_mode mode_q_a mode_q vdd vss periphery_buffer
+xbuffer_address0 address_q0_a address_q0 vdd vss periphery_buffer
+xbuffer_address1 address_q1_a address_q1 vdd vss periphery_buffer
+xbuffer_address2 address_q2_a address_q2 vdd vss periphery_buffer
+xbuffer_address3 address_q3_a address_q3 vdd vss periphery_buffer
+xbuffer_data0 data_q0_a data_q0 vdd vss periphery_buffer
+xbuffer_data1 data_q1_a data_q1 vdd vss periphery_buffer
+xbuffer_data2 data_q2_a data_q2 vdd vss periphery_buffer
+xbuffer_data3 data_q3_a data_q3 vdd vss periphery_buffer
+xbuffer_data4 data_q4_a data_q4 vdd vss periphery_buffer
+xbuffer_data5 data_q5_a data_q5 vdd vss periphery_buffer
+xbuffer_data6 data_q6_a data_q6 vdd vss periphery_buffer
+xbuffer_data7 data_q7_a data_q7 vdd vss periphery_buffer
+xbuffer_data8 data_q8_a data_q8 vdd vss periphery_buffer
+xbuffer_data9 data_q9_a data_q9 vdd vss periphery_buffer
+xbuffer_data10 data_q10_a data_q10 vdd vss periphery_buffer
+xbuffer_data11 data_q11_a data_q11 vdd vss periphery_buffer
+xbuffer_data12 data_q12_a data_q12 vdd vss periphery_buffer
+xbuffer_data13 data_q13_a data_q13 vdd vss periphery_buffer
+xbuffer_data14 data_q14_a data_q14 vdd vss periphery_buffer
+xbuffer_data15 data_q15_a data_q15 vdd vss periphery_buffer
+
+* Write data runs up to 130 um to its column, about 10 fF on average.
+cwire_data0 data_q0 vss 10f
+cwire_data1 data_q1 vss 10f
+cwire_data2 data_q2 vss 10f
+cwire_data3 data_q3 vss 10f
+cwire_data4 data_q4 vss 10f
+cwire_data5 data_q5 vss 10f
+cwire_data6 data_q6 vss 10f
+cwire_data7 data_q7 vss 10f
+cwire_data8 data_q8 vss 10f
+cwire_data9 data_q9 vss 10f
+cwire_data10 data_q10 vss 10f
+cwire_data11 data_q11 vss 10f
+cwire_data12 data_q12 vss 10f
+cwire_data13 data_q13 vss 10f
+cwire_data14 data_q14 vss 10f
+cwire_data15 data_q15 vss 10f
+
+xdecoder address_q0 address_q1 address_q2 address_q3 read_enable write_enable precharge_request
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ precharge_n vdd vss row_decoder
+xdelay sense_start mode_q ibias sense_enable vdd vss delay_line
+xreference vref vdd vss reference
+.ends periphery

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of the plan and the
+specification found six more cases (S1 to S6). No case of the second reading
+was simulated before it was entered here. The table keeps each failing case,
+its severity, the fix, and the test or run that covers it. A run named here is
+a signoff row or bench of signoff/dingo_bank.toml, and "pending" means the
+cover is on the open list in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The wordline enables reach the row gates while the predecoders still
+       decode the previous address, so the previous word's wwl pulses while
+       wbl carries the next word's data, and a stale rwl pulls rbl down
+       before a 1 is sensed.
+     - fatal
+     - The predecoders are gated by an access enable delayed by a replica of
+       the address path plus one gate. Every predecode line is low between
+       accesses.
+     - macro_typical and macro_fast run an ascending march with inverse data
+       in neighbouring words, address steps 7 to 8 and 15 to 0, and a read of
+       a 1 right after an access to a word holding 0. The access case at ss
+       and ff that checks the previous word after each write is pending.
+   * - R2
+     - Clock to sequencer outputs was budgeted at 1.0 ns, while the kit's
+       slow Liberty gives 1.35 to 1.6 ns, so access reaches 4.1 to 4.3 ns.
+     - serious
+     - Budget 1.5 ns. Bridge delays come from the slower ss Liberty at the
+       run's supply and are stated in the periphery netlist.
+     - access_time at every corner and both temperature ends.
+   * - R3
+     - The latch kicks the floating rbl toward a 0 by 90 to 200 mV when
+       sense_enable fires, and no row saw it because the signal is read at
+       sense enable.
+     - serious
+     - vref near 0.7 vdd. The offset is searched on a floating precharged
+       rbl, so its mean includes the kick.
+     - The offset bench, the kick printed by rbl_fast and rbl_lv, and the
+       goals rbl_margin_fast_mv and rbl_margin_lv_mv (mean offset magnitude
+       plus five sigmas below the smaller rbl signal).
+   * - R4
+     - Taking mean minus five sigma on the smaller butterfly lobe hides the
+       tail of each lobe. The write margin had the same flaw.
+     - serious
+     - Each lobe, write direction and retained state is its own figure with
+       its own mean, sigma and goal.
+     - hold_snm, write_margin and retention print each figure apart. Their
+       pytest tests try unequal lobes in both orders.
+   * - R5
+     - mode was sampled only in idle cycles, so after a reset on the 1.4 V
+       rail the sequencer could keep fast-mode timing and read a 0 as 1.
+     - serious
+     - mode_q loads while reset_n is low and at every rising edge that
+       starts an access.
+     - macro_lv holds reset with mode at 1 and reads with no idle cycle
+       before. The logic bench is pending.
+   * - R6
+     - CI was priced at 460 CPU-minutes, and a 100 ps step cap made one
+       macro_lv run take about 36 CPU-minutes.
+     - serious
+     - Macro decks set a 1 ns maximum step and save only measured nodes.
+     - CPU time and peak memory of macro_fast, macro_lv and the whole CI are
+       recorded in doc/design_notes.md.
+   * - R7
+     - Eight parallel macro runs at 2.5 GB each overrun the memory.
+     - serious
+     - CI runs ``signoff run -j 6``.
+     - Peak memory of each macro bench, in doc/design_notes.md.
+   * - R8
+     - precharge_n returned before rwl fell, so precharge fought every read
+       stack reading a 0.
+     - minor
+     - Precharge returns only after a replica of the row gate and driver.
+       Its release stays immediate.
+     - supply_current and the read data of the macro runs.
+   * - R9
+     - The droop budget was set at ff, but tap 2 is longer and fs at 125 C
+       has the least headroom.
+     - minor
+     - Droop is budgeted at ff and fs, 125 C, from vdd_lv with tap 2.
+     - rbl_signal_lv at every corner and both temperature ends.
+   * - R10
+     - The supply current row measures the transistors only, not the
+       sequencer.
+     - minor
+     - The flow's typical power report gives the sequencer's current, and a
+       goal bounds the sum.
+     - Pending with the flow.
+   * - S1
+     - The first read after a change to LV mode without reset raises
+       sense_start with the new mode_q, and a tap mux that switches only
+       while start is low keeps tap 1, so 0s read as 1s.
+     - serious
+     - The tap mux follows mode_q directly. Both taps are low when an access
+       begins, so no glitch reaches sense_enable.
+     - Fixed in the delay line. A macro run that changes mode and supply
+       without reset and reads 0s at once is pending.
+   * - S2
+     - An address bit wired to both inputs of a predecoder maps 16 addresses
+       onto 8 rows, and write-all then read-all of a checkerboard still
+       passes.
+     - serious
+     - The macro pattern is a march: write the checkerboard, then at each
+       address read it and write the inverse, then read the inverse.
+     - macro_fast, macro_lv and macro_typical run the march.
+   * - S3
+     - No row holds the read signal after kick against the latch offset
+       tail, and the read stack and delay line never run with mismatch.
+     - serious
+     - Project goals hold the smaller rbl signal above the mean offset
+       magnitude plus five sigmas in both modes.
+     - The goals rbl_margin_fast_mv and rbl_margin_lv_mv. Read-stack and
+       delay-line mismatch in those goals is pending.
+   * - S4
+     - The write driver has no enable, and a data_q that loads on every
+       access swings wbl and wblb beside the floating rbl during a read.
+     - serious
+     - data_q loads only on writes, when rbl stays precharged.
+     - Fixed in the sequencer. The extracted rbl runs with data_in changing
+       during reads are pending with the drawn column.
+   * - S5
+     - One common bridge delay hides output skew in the routed sequencer, so
+       a late address bit can let a new write open the previous row.
+     - serious
+     - Constrain output skew in the flow, size the access-enable delay above
+       it at 1.4 V, and give each bridge output its own routed delay.
+     - Pending with the flow.
+   * - S6
+     - A reset during a write that clears the address asynchronously selects
+       row 0 while the write is still enabled, and word 0 is overwritten.
+     - serious
+     - reset_n clears only the enables asynchronously. address_q and data_q
+       clear at a clock edge while reset is held.
+     - Fixed in the sequencer. A transistor run that resets in mid-write and
+       checks the other words is pending.

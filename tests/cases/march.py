@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Pin stimulus and expected read words for the whole-macro benches.
+
+Writes, beside this script:
+  march_fast.spice, march_lv.spice        PWL pin sources of the checkerboard march
+  march_fast_expected.spice, march_lv_expected.spice
+                                          sample times and expected words, for a .control block
+  alternate.spice                         alternating write and read at 50 MHz, for supply current
+Run it again after any change here and commit its output with it.
+"""
+
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+CHECKERBOARD = 0x5555
+RESET_CYCLES = 2
+EDGE = 100e-12
+SETUP_OFFSET = 0.5e-9
+SOURCE_OHMS = 300
+HERE = Path(__file__).resolve().parent
+
+
+def checkerboard(address, inverse=False):
+    """Neighbouring words hold inverse data, so every bit differs from its four neighbours."""
+    word = CHECKERBOARD if address % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+    return word ^ 0xFFFF if inverse else word
+
+
+def march():
+    """(write, address, data) per cycle, data being the expected word on a read."""
+    cycles = [(True, address, checkerboard(address)) for address in range(WORDS)]
+    for address in range(WORDS):
+        cycles.append((False, address, checkerboard(address)))
+        cycles.append((True, address, checkerboard(address, inverse=True)))
+    cycles += [(False, address, checkerboard(address, inverse=True)) for address in range(WORDS)]
+    return cycles
+
+
+def alternate(count=24):
+    """Write then read back, address by address, so half the cycles are reads."""
+    cycles = []
+    for index in range(count // 2):
+        address = index % WORDS
+        cycles.append((True, address, checkerboard(address)))
+        cycles.append((False, address, checkerboard(address)))
+    return cycles
+
+
+def number(value):
+    return f"{value * 1e9:.4f}n"
+
+
+class Pin:
+    """A piecewise-linear source that holds its level between edges."""
+
+    def __init__(self, name, level):
+        self.name = name
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            self.points += [(time, self.points[-1][1]), (time + EDGE, level)]
+
+    def lines(self, high):
+        values = " ".join(f"{number(time)} {high if level else 0}" for time, level in self.points)
+        return [f"v{self.name} {self.name}_source 0 pwl({values})",
+                f"r{self.name} {self.name}_source {self.name} {SOURCE_OHMS}"]
+
+
+def stimulus(cycles, period, high, mode):
+    """PWL sources, and the sample time and expected word of every read.
+
+    The clock starts low and rises at period/2 + n*period. Reset is held for the first cycles
+    with the clock running. Each command changes just after the falling edge before its rising
+    edge, inside the burst of activity that the falling edge starts anyway, which saves the
+    simulator a burst of its own. A read is sampled at nine tenths of its cycle, long after
+    data_out has settled.
+    """
+    def rising(n):
+        return period / 2 + n * period
+
+    clk = Pin("clk", 0)
+    total = RESET_CYCLES + len(cycles) + 1
+    for n in range(total):
+        clk.set(rising(n), 1)
+        clk.set(rising(n) + period / 2, 0)
+
+    reset_n = Pin("reset_n", 0)
+    reset_n.set(rising(RESET_CYCLES) - period / 2 + SETUP_OFFSET, 1)
+
+    enable = Pin("enable", 0)
+    write = Pin("write", 0)
+    address = [Pin(f"address{bit}", 0) for bit in range(4)]
+    data_in = [Pin(f"data_in{bit}", 0) for bit in range(BITS)]
+    reads = []
+    for index, (is_write, word_address, word) in enumerate(cycles):
+        edge = rising(RESET_CYCLES + index)
+        setup = edge - period / 2 + SETUP_OFFSET
+        enable.set(setup, 1)
+        write.set(setup, int(is_write))
+        for bit, pin in enumerate(address):
+            pin.set(setup, (word_address >> bit) & 1)
+        if is_write:
+            for bit, pin in enumerate(data_in):
+                pin.set(setup, (word >> bit) & 1)
+        else:
+            reads.append((edge + 0.9 * period, word))
+    enable.set(rising(RESET_CYCLES + len(cycles)) - period / 2 + SETUP_OFFSET, 0)
+
+    mode_pin = Pin("mode", mode)
+    pins = [clk, reset_n, enable, write, *address, *data_in, mode_pin]
+    lines = [line for pin in pins for line in pin.lines(high)]
+    edges = [rising(RESET_CYCLES + index) for index in range(len(cycles) + 1)]
+    return lines, reads, edges, rising(total)
+
+
+def write_set(name, cycles, period, high, mode, expected=True):
+    lines, reads, edges, stop = stimulus(cycles, period, high, mode)
+    head = [f"* {name}: {len(cycles)} cycles of {number(period)}s after reset, written by march.py",
+            f".param stimulus_stop = {number(stop)}"]
+    if not expected:
+        # whole cycles after four accesses of start-up
+        head += [f".param average_start = {number(edges[4])}",
+                 f".param average_stop = {number(edges[-1])}"]
+    (HERE / f"{name}.spice").write_text("\n".join(head + lines) + "\n")
+    if expected:
+        times = " ".join(number(time) for time, _ in reads)
+        words = " ".join(str(word) for _, word in reads)
+        (HERE / f"{name}_expected.spice").write_text(
+            f"* {name}: sample time and expected word of each read, written by march.py\n"
+            f"let read_count = {len(reads)}\n"
+            f"compose sample_time values {times}\n"
+            f"compose expected_word values {words}\n")
+
+
+def main():
+    write_set("march_fast", march(), 20e-9, "{vdd}", 0)
+    write_set("march_lv", march(), 100e-9, "{vdd_lv}", 1)
+    write_set("alternate", alternate(), 20e-9, "{vdd}", 0, expected=False)
+
+
+if __name__ == "__main__":
+    main()
