@@ -3,7 +3,7 @@
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 BUILD := build/rtl
 
-.PHONY: all clean
+.PHONY: all test clean
 all: $(BUILD)/sequencer.so
 
 # vlnggen takes its output name from a .v source only, so the .sv sources come out as a bare
@@ -14,6 +14,11 @@ $(BUILD)/sequencer.so: $(RTL)
 	mkdir -p $(BUILD)
 	cd $(BUILD) && ngspice vlnggen -- --top-module sequencer_cosim $(addprefix $(CURDIR)/,$(RTL))
 	mv $(BUILD)/.so $@
+
+# The project's tests: the Python searches' unit tests, then the whole sign-off
+test: all
+	python3 -m pytest -q
+	signoff run signoff/dingo_bank.toml -j 6
 
 clean:
 	rm -rf $(BUILD)

@@ -3,6 +3,7 @@
 .param period = 20n
 .param mode_level = 0
 .include $ROOT/benches/read_path.spice
+.include $ROOT/benches/read_sequence.spice
 
 .save v(clk) v(data_out0) v(data_out1)
 .tran 10p {7.5*period} 0 20p

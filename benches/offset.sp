@@ -1,4 +1,4 @@
-* Sense latch offset on a floating precharged read bitline
+* Sense latch offset on the floating read bitline of one column
 .include $ROOT/cells/column.spice
 
 * supply and shared reference
@@ -41,14 +41,12 @@ XSWP level switch_gate_n rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 
 .control
 set num_threads=1
-save v(rbl) v(vref) v(data_out) v(vdd)
+save v(rbl) v(vref) v(data_out) v(vdd) v(xcol.xlatch.out_rbl) v(xcol.xlatch.out_ref)
 
 * search range
 op
-let supply = v(vdd)
 let start_low = v(vref) - 0.2
 let start_high = v(vdd)
-set supply_value = "$&supply"
 set low = "$&start_low"
 set high = "$&start_high"
 set found_one = 0
@@ -58,23 +56,25 @@ set input_zero = 0
 set kick = 0
 
 * bounded bisection on the level behind the switch
-* Each trial's decision is data_out at its end. The input is the measured rbl minus vref just before
-* sense enable, so the switch's own charge injection stays out of the offset while the latch's kick
-* stays in.
-repeat 11
+* Each trial's decision is the side on which the latch fell, taken at the end because a trial
+* near the flip can still be settling in the hold latch. The input is the measured rbl minus vref
+* just before sense enable, so the switch's own charge injection stays out of the offset while the
+* latch's kick stays in.
+repeat 10
   let level = ($low + $high) / 2
   set level_value = "$&level"
   alter vlevel dc = $level_value
-  tran 10p 1.4n
+  tran 10p 1.3n
   meas tran rbl_before find v(rbl) at=0.5n
   meas tran vref_before find v(vref) at=0.5n
-  meas tran rbl_lowest min v(rbl) from=0.5n to=1.4n
+  meas tran rbl_lowest min v(rbl) from=0.5n to=1.3n
   let input = rbl_before - vref_before
   let drop = rbl_before - rbl_lowest
-  let decision = v(data_out)[length(v(data_out)) - 1]
+  let last = length(v(data_out)) - 1
+  let decision = v(xcol.xlatch.out_ref)[last] - v(xcol.xlatch.out_rbl)[last]
   set input_value = "$&input"
   set kick = "$&drop"
-  if decision > $supply_value / 2
+  if decision > 0
     set high = $level_value
     set found_one = 1
     set input_one = $input_value

@@ -1,5 +1,5 @@
 * Read path of one row: periphery, two columns and the load of the other fourteen
-* The including deck sets supply, period and mode_level. Word 0 of column 0 holds a 1 over 15
+* The including deck sets supply and period. Word 0 of column 0 holds a 1 over 15
 * words of 0, the worst leak for a 1, and word 0 of column 1 holds a 0 over 15 words of 1.
 .include $ROOT/cells/periphery.spice
 .include $ROOT/cells/column.spice
@@ -29,7 +29,7 @@ cload1 data_out1 0 10f
 
 * rest of the row
 * Gate loads of 14 more columns: one read access (0.84/0.15) per read wordline, two write
-* accesses (0.42/0.15) per write wordline, and each latch's tail, feed and reset devices on
+* accesses (0.84/0.3) per write wordline, and each latch's tail, feed and reset devices on
 * sense_enable.
 XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
 XRWL1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
@@ -47,37 +47,29 @@ XRWL12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.
 XRWL13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
 XRWL14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
 XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL2 0 wwl2 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL3 0 wwl3 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL4 0 wwl4 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL5 0 wwl5 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL6 0 wwl6 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL7 0 wwl7 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL8 0 wwl8 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL9 0 wwl9 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL10 0 wwl10 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL11 0 wwl11 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL12 0 wwl12 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL13 0 wwl13 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL14 0 wwl14 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XWWL15 0 wwl15 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
+XWWL0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL2 0 wwl2 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL3 0 wwl3 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL4 0 wwl4 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL5 0 wwl5 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL6 0 wwl6 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL7 0 wwl7 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL8 0 wwl8 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL9 0 wwl9 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL10 0 wwl10 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL11 0 wwl11 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL12 0 wwl12 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL13 0 wwl13 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL14 0 wwl14 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XWWL15 0 wwl15 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
 XSEN 0 sense_enable 0 0 sky130_fd_pr__nfet_01v8 w=56 l=0.15 ad=16.24 as=16.24 pd=112.6 ps=112.6 nf=1
 XSEP vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.15 ad=8.53 as=8.53 pd=59.4 ps=59.4 nf=1
 
 * pins, through the source impedance of a driving cell
+* The including deck gives the sources behind clk, reset_n, enable, write, address0, address1,
+* address3, data_in0, data_in1 and mode. The other inputs stay low.
 .param edge = 1e-10
-.param s2 = {2.25*period} s3 = {3.25*period} s4 = {4.25*period} s5 = {5.25*period}
-.param s6 = {6.25*period} s7 = {7.25*period}
-vclk clk_source 0 pulse(0 {supply} {period/2} {edge} {edge} {period/2-edge} {period})
-vreset_n reset_n_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply})
-venable enable_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply} {s7} {supply} {s7+edge} 0)
-vwrite write_source 0 pwl(0 0 {s4} 0 {s4+edge} {supply} {s5} {supply} {s5+edge} 0)
-vaddress0 address0_source 0 pwl(0 0 {s3} 0 {s3+edge} {supply} {s4} {supply} {s4+edge} 0 {s6} 0 {s6+edge} {supply})
-vaddress1 address1_source 0 pwl(0 0 {s4} 0 {s4+edge} {supply} {s6} {supply} {s6+edge} 0)
-vdata_in0 data_in0_source 0 pwl(0 0 {s4} 0 {s4+edge} {supply})
-vmode mode_source 0 {mode_level*supply}
 vlow low_source 0 0
 rclk clk_source clk 300
 rreset_n reset_n_source reset_n 300
@@ -85,11 +77,11 @@ renable enable_source enable 300
 rwrite write_source write 300
 raddress0 address0_source address0 300
 raddress1 address1_source address1 300
+raddress3 address3_source address3 300
 rdata_in0 data_in0_source data_in0 300
+rdata_in1 data_in1_source data_in1 300
 rmode mode_source mode 300
 raddress2 low_source address2 300
-raddress3 low_source address3 300
-rdata_in1 low_source data_in1 300
 rdata_in2 low_source data_in2 300
 rdata_in3 low_source data_in3 300
 rdata_in4 low_source data_in4 300

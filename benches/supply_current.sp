@@ -35,10 +35,10 @@ cload15 data_out15 0 10f
 * the devices of idle rows, which saves about a third of each iteration.
 .option klu bypass=1
 .tran 0.1n {stimulus_stop} 0 1n
-.meas tran supply_average avg i(vsupply) from={average_start} to={average_stop}
 
 .control
 run
+meas tran supply_average avg i(vsupply) from=$&average_start to=$&average_stop
 let idd_ua = -supply_average * 1e6
 print idd_ua
 .endc

@@ -5,6 +5,7 @@
 
 * Control buffer after a bridge output, for loads up to about 50 fF
 .subckt periphery_buffer input output vdd vss
+* minimum first stage, second stage 2.4 times larger
 XN1 middle input vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XP1 middle input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XN2 output middle vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

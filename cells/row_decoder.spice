@@ -3,14 +3,18 @@
 * One wordline: a NAND3 row gate and its driver. The enable sits at the bottom of the stack, since
 * it is the first input to arrive, and the predecode lines next to the output.
 .subckt row_decoder_gate line_a line_b enable wordline vdd vss
+* stack of three at twice minimum width, so the fall into the driver is not the slow edge
 XNA gate_n line_a stack1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNB stack1 line_b stack2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNE stack2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPA gate_n line_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPB gate_n line_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* minimum pull-ups, one of them ends the wordline at once when the enable falls
 XPE gate_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* driver, about 25 fF of cell gates and 20 fF of wire
+* driver, sized for a read wordline of about 25 fF of cell gates and 20 fF of wire. A write
+* wordline carries about 85 fF of gates and takes 0.6 ns to rise at ss, -40 C, 1.62 V, which
+* the write phase allows.
 XND wordline gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XPD wordline gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 
@@ -20,6 +24,7 @@ cwire wordline vss 20f
 
 * One predecode line: NAND3 of two address lines and the access enable, and its driver
 .subckt row_decoder_predecode address_a address_b enable line vdd vss
+* same gate as a row gate
 XNA gate_n address_a stack1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNB stack1 address_b stack2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNE stack2 enable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -40,7 +45,7 @@ cwire line vss 8f
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + precharge_n vdd vss
 
-* address complements, 2 predecoder inputs each
+* address complements, minimum size for 2 predecoder inputs each
 XNC0 address0_b address0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPC0 address0_b address0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNC1 address1_b address1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -53,11 +58,12 @@ XPC3 address3_b address3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436
 * Access enable. The NOR stands in for the complement inverter of the address path and the
 * inverter after it is the extra gate, so the predecoders open only after every address line has
 * settled. Between accesses the enable is low and so is every predecode line.
+* minimum nfets, pfets doubled for the series pair
 XNN0 access_n read_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XNN1 access_n write_enable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPN0 nor_stack read_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPN1 access_n write_enable nor_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* 8 predecoder inputs
+* twice minimum for 8 predecoder inputs and the wire
 XNA access access_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPA access access_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 
@@ -113,7 +119,7 @@ xwrite15 low3 high3 write_enable wwl15 vdd vss row_decoder_gate
 
 * Precharge return. A replica read wordline, loaded like a real one, must fall before precharge_n
 * may fall, so the precharge never fights a read stack that is still on. The release goes through
-* the NOR alone and is immediate.
+* the NOR alone and is immediate. The gate sits here because it copies the row gates above.
 * The request line carries the gates of the other 15 row gates and the wire of a read_enable
 * line, so the replica falls no sooner than the slowest read wordline.
 XLOADN vss precharge_request vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 nf=1
@@ -122,11 +128,12 @@ cwire_request precharge_request vss 8f
 xreplica vdd vdd precharge_request replica_wordline vdd vss row_decoder_gate
 * gates of 16 read access devices
 XLOADR vss replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 nf=1
+* minimum NOR, it drives only the inverter below
 XNR0 hold_n precharge_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XNR1 hold_n replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPR0 hold_stack precharge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPR1 hold_n replica_wordline hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* 16 precharge gates of about 2 fF and the wire
+* 16 precharge gates of about 2 fF and the wire, the pfet wide for a fast release
 XNP precharge_n hold_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XPP precharge_n hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 * About 130 um of metal 2 across 16 columns at 0.15 fF/um.

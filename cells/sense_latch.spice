@@ -1,18 +1,20 @@
-* StrongARM sense latch with SR hold and output buffer
+* StrongARM sense latch with SR hold and output inverter
 .subckt sense_latch sense_enable rbl vref data_out vdd vss
 
 * tail
+* Twice the width of one input device, so the common source falls fast and the latch resolves
+* within 0.5 ns at 1.62 V, ss, 125 C.
 XTAIL tail sense_enable vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * input pair, drawn common-centroid
-* The gate area is set by the offset sigma. It also sets the kick that the pair puts on both inputs.
+* 2 um2 each holds the offset sigma near 5 mV at every corner. The gate area also sets the kick.
 XINR mid_rbl rbl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XINF mid_ref vref_local tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * local reference node
 * vref_local floats while the latch senses, so the kick of the pair is common mode. It carries a
-* replica of the column side of rbl: 16 read-access drains, the precharge drain and the wire.
-* The replica must follow rbl when the column is drawn.
+* replica of the column side of rbl: 16 read-access drains, the precharge drain and the 7.5 fF
+* wire. The replica must follow rbl when the column is drawn.
 XFEED vref_local sense_enable vref vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XREPACCESS vref_local vss vref_local vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=18.08 ps=18.08 nf=1
 XREPPRE vref_local vdd vref_local vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29 nf=1
@@ -24,23 +26,26 @@ XREPWIRE vss vref_local vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=1.0 ad=0.261 as=
 XFEEDDUMMY rbl sense_enable rbl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * input ballast, about 20 fF on each input
-* It halves the kick, which keeps the overdrive of the pair and the resolve time at ss and -40 C.
+* It halves the kick, which keeps the overdrive of the pair and the resolve time at ss.
 XBALR vss rbl vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1.0 ad=0.696 as=0.696 pd=5.38 ps=5.38 nf=1
 XBALF vss vref_local vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1.0 ad=0.696 as=0.696 pd=5.38 ps=5.38 nf=1
 
 * regenerative pair
+* Twice minimum length on both, because the nfets' mismatch reaches the input at about 0.4.
 XNR out_rbl out_ref mid_rbl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XNF out_ref out_rbl mid_ref vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XPR out_rbl out_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XPF out_ref out_rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* reset
+* reset, minimum size for a reset phase of 10 ns
 XRSOR out_rbl sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XRSOF out_ref sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XRSMR mid_rbl sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XRSMF mid_ref sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * SR hold latch, q set when out_rbl falls
+* The pfets on the latch outputs are wide so q or qb rises early. The gates on out_rbl and out_ref
+* must stay equal, so only XNRQ is widened, which shortens the read of a 1 by one gate.
 XPSQ q out_rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 XPSQB q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNSQ q out_rbl set_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -50,7 +55,7 @@ XPRQ qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 XNRQB qb out_ref reset_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNRQ reset_stack q vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nf=1
 
-* output buffer into 10 fF
+* output inverter into 10 fF
 XPOUT data_out qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nf=1
 XNOUT data_out qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends sense_latch

@@ -1,22 +1,14 @@
 #!/usr/bin/env python3
-"""Pin stimulus and expected read words for the whole-macro benches.
-
-Writes, beside this script:
-  march_fast.spice, march_lv.spice        PWL pin sources of the checkerboard march
-  march_fast_expected.spice, march_lv_expected.spice
-                                          sample times and expected words, for a .control block
-  alternate.spice                         alternating write and read at 50 MHz, for supply current
-Run it again after any change here and commit its output with it.
-"""
+"""Pin stimulus and expected read words for the whole-macro benches. Rerun after any change here
+and commit the .spice files that it writes beside it."""
 
 from pathlib import Path
 
 WORDS = 16
 BITS = 16
 CHECKERBOARD = 0x5555
-RESET_CYCLES = 2
+RESET_CYCLES = 1
 EDGE = 100e-12
-SETUP_OFFSET = 0.5e-9
 SOURCE_OHMS = 300
 HERE = Path(__file__).resolve().parent
 
@@ -71,23 +63,24 @@ class Pin:
 def stimulus(cycles, period, high, mode):
     """PWL sources, and the sample time and expected word of every read.
 
-    The clock starts low and rises at period/2 + n*period. Reset is held for the first cycles
-    with the clock running. Each command changes just after the falling edge before its rising
-    edge, inside the burst of activity that the falling edge starts anyway, which saves the
-    simulator a burst of its own. A read is sampled at nine tenths of its cycle, long after
-    data_out has settled.
+    The clock starts low and rises at period/2 + n*period. Reset is held for the first cycle
+    with the clock running. Each command changes with the falling edge before its rising edge,
+    so the simulator sees one burst of activity there instead of two. A read is sampled at nine
+    tenths of its cycle, long after data_out has settled, and the run stops soon after the
+    last sample.
     """
     def rising(n):
         return period / 2 + n * period
 
     clk = Pin("clk", 0)
-    total = RESET_CYCLES + len(cycles) + 1
+    total = RESET_CYCLES + len(cycles)
+    stop = rising(total - 1) + 0.95 * period
     for n in range(total):
         clk.set(rising(n), 1)
         clk.set(rising(n) + period / 2, 0)
 
     reset_n = Pin("reset_n", 0)
-    reset_n.set(rising(RESET_CYCLES) - period / 2 + SETUP_OFFSET, 1)
+    reset_n.set(rising(RESET_CYCLES) - period / 2, 1)
 
     enable = Pin("enable", 0)
     write = Pin("write", 0)
@@ -96,7 +89,7 @@ def stimulus(cycles, period, high, mode):
     reads = []
     for index, (is_write, word_address, word) in enumerate(cycles):
         edge = rising(RESET_CYCLES + index)
-        setup = edge - period / 2 + SETUP_OFFSET
+        setup = edge - period / 2
         enable.set(setup, 1)
         write.set(setup, int(is_write))
         for bit, pin in enumerate(address):
@@ -106,13 +99,13 @@ def stimulus(cycles, period, high, mode):
                 pin.set(setup, (word >> bit) & 1)
         else:
             reads.append((edge + 0.9 * period, word))
-    enable.set(rising(RESET_CYCLES + len(cycles)) - period / 2 + SETUP_OFFSET, 0)
+    enable.set(rising(RESET_CYCLES + len(cycles)) - period / 2, 0)
 
     mode_pin = Pin("mode", mode)
     pins = [clk, reset_n, enable, write, *address, *data_in, mode_pin]
     lines = [line for pin in pins for line in pin.lines(high)]
-    edges = [rising(RESET_CYCLES + index) for index in range(len(cycles) + 1)]
-    return lines, reads, edges, rising(total)
+    edges = [rising(RESET_CYCLES + index) for index in range(len(cycles))]
+    return lines, reads, edges, stop
 
 
 def write_set(name, cycles, period, high, mode, expected=True):
@@ -120,9 +113,9 @@ def write_set(name, cycles, period, high, mode, expected=True):
     head = [f"* {name}: {len(cycles)} cycles of {number(period)}s after reset, written by march.py",
             f".param stimulus_stop = {number(stop)}"]
     if not expected:
-        # whole cycles after four accesses of start-up
-        head += [f".param average_start = {number(edges[4])}",
-                 f".param average_stop = {number(edges[-1])}"]
+        # whole cycles after four accesses of start-up, as many writes as reads
+        head += [f".csparam average_start = {number(edges[4])}",
+                 f".csparam average_stop = {number(edges[-2])}"]
     (HERE / f"{name}.spice").write_text("\n".join(head + lines) + "\n")
     if expected:
         times = " ".join(number(time) for time, _ in reads)
@@ -135,6 +128,8 @@ def write_set(name, cycles, period, high, mode, expected=True):
 
 
 def main():
+    # the decks count wrong bits out of exactly this many
+    assert sum(not is_write for is_write, _, _ in march()) == 32
     write_set("march_fast", march(), 20e-9, "{vdd}", 0)
     write_set("march_lv", march(), 100e-9, "{vdd_lv}", 1)
     write_set("alternate", alternate(), 20e-9, "{vdd}", 0, expected=False)

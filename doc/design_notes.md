@@ -1,0 +1,66 @@
+# Design notes
+
+Each design failure met while building dingo-bank, with its cause and the fix. Figures are from
+the schematic unless a note says otherwise, and each names the run that gave it.
+
+## Bitcell and storage-core benches
+
+**DC write sweep found false flips.** A DC sweep of the write bitline can settle on the cell's
+metastable branch and report a flip that a real write never makes. The write-trip bench now ramps
+the bitline slowly in a transient, and the search takes the bitline voltage in the last sample
+before the cell flips.
+
+**Write search misread the bitline at ff and sf, -40 C.** With strong access devices the cell's
+own current pulls the bitline pin about 30 mV below its drive, so the search reported in 11 to 25
+of 30 samples that the bitline had never been high. The bench now records the drives as well,
+and the search checks the starting level and the ramp speed on them.
+
+**A long pull-up raised the retention voltage.** Pull-ups 0.3 or 0.5 um long lose to the
+pull-down's leakage when cold at low supply, which raised the retention voltage at sf, -40 C by
+120 to 190 mV, and at 0.5 um a third stable point with q close to qb appeared. The pull-ups are
+back at minimum length, and the butterfly search ignores a stable point whose nodes are less than
+a quarter of the supply apart.
+
+**The retention sweep stopped too high.** At 90 mV two of 30 samples at sf, 125 C were still
+bistable and the search failed them, as it must. The sweep now goes down to 30 mV.
+
+**Retention appended to old files on a rerun.** The search caught the doubled sweep. The first
+write of each run now starts its file afresh.
+
+**Retention took 3.7 CPU-s a run.** A node step of a 64th of the supply and a 600 mV top brought
+it to 2.4 CPU-s, and moved the retention voltage by at most 0.5 mV on 15 compared samples.
+
+**Retention misses its stretch goal.** The goal takes the worst mean (384 mV at fs, 125 C) plus
+five times the worst sigma (34 mV at fs, -40 C), which gives 554 mV against 500 mV, although no
+single corner exceeds 465 mV. Wider pull-downs with 0.16 um pull-ups gave a worst mean of 369 mV
+but a sigma of 38 mV, so about 559 mV, and were not kept. These figures come from `signoff sim`
+runs of the retention bench with 30 samples at every corner and both temperature ends.
+
+## Column periphery
+
+**The latch's kick was one-sided.** When sense_enable fires, the rbl input device takes its channel
+charge from the floating rbl while vref, on the bypass capacitor, barely moves. The first latch
+showed a mean offset of +170 mV and a sigma of 11 to 13 mV. Each latch now senses against its own
+vref_local node, which is fed from the shared tap only while sense_enable is low and carries a
+copy of the column side of rbl (16 read-access drains, a precharge drain and the wire), so the
+kick is common mode. The copy must be retuned to the drawn rbl.
+
+**The feed switch's turn-off charge moved the mean offset by about 10 mV.** A dummy switch of half
+its width on rbl cancels it.
+
+**Offset sigma was 8 to 13 mV.** The input pair is now 4/0.5 um and the regenerative nfets 2/0.3
+um, since about 0.4 of their mismatch reaches the input. The worst sigma is 5.58 mV at ff, 125 C
+(offset bench, 30 samples at each corner and temperature end).
+
+**The latch resolved in 567 to 660 ps at ss, -40 C.** The kick lowered the input common mode and
+with it the pair's overdrive. About 20 fF on each input halves the kick, and a 4 um tail, wider
+SR-latch pfets and a wider output pfet bring the resolve time to 442 ps at ss, 125 C, 1.62 V with
+about 100 mV of input. rbl is now about 41 fF, not 25 fF, and a 0 still develops in 175 ps at
+ss, -40 C, 1.62 V.
+
+**The offset bench could not pull rbl down from vdd at sf, -40 C.** A minimum bench switch barely
+conducts there, and a larger one would load rbl. rbl now starts from the operating point with the
+switch closed.
+
+**Trials near the flip had not settled at data_out.** The search reads each decision from the
+latch's own output nodes at the end of the trial.
