@@ -103,8 +103,12 @@ cover is on the open list in signoff/pending.
      - serious
      - The tap mux follows mode_q directly. Both taps are low when an access
        begins, so no glitch reaches sense_enable.
-     - Fixed in the delay line. A macro run that changes mode and supply
-       without reset and reads 0s at once is pending.
+     - Fixed in the delay line. The bench mode_change (rows
+       mode_change_errors and mode_change_tap, ss and ff at both temperature
+       ends) reads in fast mode, sets mode to 1 in an idle cycle, and reads a
+       word holding a 0 and a 1 at once, with the supply at vdd_lv throughout
+       so that the fast tap would fail. It runs on the read-path rig, the
+       periphery and two columns, not on the whole macro.
    * - S2
      - An address bit wired to both inputs of a predecoder maps 16 addresses
        onto 8 rows, and write-all then read-all of a checkerboard still
@@ -141,5 +145,7 @@ cover is on the open list in signoff/pending.
      - serious
      - reset_n clears only the enables asynchronously. address_q and data_q
        clear at a clock edge while reset is held.
-     - Fixed in the sequencer. A transistor run that resets in mid-write and
-       checks the other words is pending.
+     - Fixed in the sequencer. The bench reset_write (row
+       reset_write_errors, ss and ff at both temperature ends) drops reset_n
+       half way through a write to word 9 and reads words 0 and 1 back on the
+       read-path rig.

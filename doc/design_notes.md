@@ -64,3 +64,25 @@ switch closed.
 
 **Trials near the flip had not settled at data_out.** The search reads each decision from the
 latch's own output nodes at the end of the trial.
+
+## Control: sequencer, decoder, delay line and bridges
+
+**The d_cosim library build reported success when Verilator failed.** ngspice's vlnggen script
+names its output after a .v source only, so the .sv sources came out as a bare ".so", and it
+exits with status 0 even when Verilator stops on an error. The Makefile moves the bare library to
+build/rtl/sequencer.so, and the move fails when no library was made.
+
+**The sense-enable buffer was sized for the first latch.** It was sized for 16 latches of about
+6 fF, and the latch's 4 um tail, taken to shorten its resolve time, doubled that load. The buffer
+is now sized for about 12 fF a latch and the wire, near a fanout of 4 a stage.
+
+**The write wordline is the slow edge of the decoder.** Its driver is sized for a read wordline
+(about 45 fF), and a write wordline carries about 85 fF of access gates, so it rises in 0.6 ns at
+ss, -40 C, 1.62 V. The write phase is a half period of 10 ns and allows it; a larger driver would
+load the predecode lines for no gain in access time, which runs on the read wordline.
+
+**A checkerboard cannot see two addresses on one row.** The planted fault predecoder_alias wires
+an address bit to both inputs of a predecoder, so 16 addresses reach 8 rows, each pair of one
+parity. The macro pattern is now a march (write the checkerboard, then at each address read it
+and write the inverse, then read the inverse), which the planted fault fails with 128 errors at
+tt (macro_fast, `signoff sim` at tt on a patched copy).
