@@ -49,7 +49,48 @@ inside every macro testbench through ngspice's d_cosim with Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/dingo_bank.toml -j 6` of 2026-12-25 on the circuits of commit
+2d321a7, all on the schematic (the column is not drawn yet, so rows the specification takes from
+the extracted column are schematic figures here). Worst means the worst over the row's corners
+and temperatures; mismatch rows use 30 samples a corner with fixed seeds.
+
+| Row | Limit | Worst figure | At | Source |
+|---|---|---|---|---|
+| macro_typical: march, checkerboard and inverse, fast mode | 0 errors | 0 errors | tt | schematic macro |
+| macro_fast: the same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | schematic macro |
+| macro_lv: the same, low-voltage mode, 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | schematic macro |
+| access_time, clock to data out at 1.62 V | at most 4 ns | 3.56 ns | ss, -40 C | schematic column |
+| offset_sigma, sense latch | at most 8 mV | 5.58 mV | ff, 125 C | schematic column |
+| offset_sigma_stretch | at most 5 mV (stretch) | 5.58 mV, missed | ff, 125 C | schematic column |
+| offset_mean (project row) | within 60 mV | 35.1 mV | ff, 125 C | schematic column |
+| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 486 mV | sf, 125 C | schematic column |
+| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 430 mV | ss, -40 C | schematic column |
+| hold SNM at 1.4 V, q low, mean / sigma | mean at least 180 mV | 504.9 / 15.2 mV | sf -40 C / ss -40 C | schematic cell |
+| hold SNM at 1.4 V, q high, mean / sigma | mean at least 180 mV | 507.0 / 10.3 mV | sf -40 C / fs -40 C | schematic cell |
+| write margin at 1.4 V, write 0, mean / sigma | mean at least 200 mV | 388.5 / 14.2 mV | fs 125 C / sf 125 C | schematic cell |
+| write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 387.3 / 14.2 mV | fs 125 C / sf 125 C | schematic cell |
+| retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 384.4 / 34.0 mV | fs 125 C / fs -40 C | schematic cell |
+| retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 384.3 / 34.0 mV | fs 125 C / fs -40 C | schematic cell |
+| supply_current, read and write at 50 MHz, 1.8 V, 27 C | at most 250 uA | 132.2 uA | tt | schematic macro |
+| mode_change_errors (project row, second review S1) | 0 errors | 0 errors | ss and ff, -40 and 125 C | schematic macro |
+| mode_change_tap (project row) | at most 0.1 ns | 0.029 ns | ff, -40 C | schematic macro |
+| reset_write_errors (project row, second review S6) | 0 errors | 0 errors | ss and ff, -40 and 125 C | schematic macro |
+| model_access, logic_bench, logic_reset, flow rows | | not built yet, on signoff/pending | | |
+| column_area | stretch | not measured, no layout yet | | |
+
+Margins as mean minus five sigma (plus, for retention), each the worst mean with the worst sigma
+over corners and temperatures, from the same run's goals:
+
+| Goal | Bound | Figure |
+|---|---|---|
+| Hold SNM, q low / q high | at least 180 mV | 428.7 / 455.4 mV |
+| Write margin, write 0 / write 1 | at least 200 mV | 317.6 / 316.0 mV |
+| Retention voltage, q low / q high | 500 mV stretch of the specification | 554.3 / 554.5 mV, stretch missed at five sigma |
+| Read margin: smallest rbl signal less the largest mean latch offset (kick included) and five of the largest sigma, fast / LV (project goal, second review S3) | at least 0 mV | 423.0 / 366.8 mV |
+
+The read-margin goals hold the latch offset with its kick only; read-stack and delay-line mismatch
+are not in them yet (signoff/pending, read_path_mismatch). The planted fault predecoder_alias is
+caught by macro_typical with 128 errors at tt in the same run.
 
 ## Running it
 

@@ -86,3 +86,35 @@ an address bit to both inputs of a predecoder, so 16 addresses reach 8 rows, eac
 parity. The macro pattern is now a march (write the checkerboard, then at each address read it
 and write the inverse, then read the inverse), which the planted fault fails with 128 errors at
 tt (macro_fast, `signoff sim` at tt on a patched copy).
+
+## Run cost of the macro benches (design review R6 and R7)
+
+Each figure is one `signoff sim signoff/dingo_bank.toml BENCH --corner tt --at temp=27 -j 1`
+under `/usr/bin/time -v` (user plus system CPU time of signoff and its ngspice run, and the
+largest resident set of any one process), on an 8-CPU machine that was running a
+`signoff run -j 6` beside it, so the CPU times include whatever the shared caches cost. The first
+cut as its blocks were drafted was never timed; commit 8f5da0e, the earliest committed macro,
+stands as the macro before refinement. The refined macro is the circuits of commit 2d321a7.
+Budgets: 10 CPU-minutes for macro_fast, 12 for macro_lv, 2.5 GB a run.
+
+| Bench | Macro | CPU time | Peak memory |
+|---|---|---|---|
+| macro_fast | before refinement (8f5da0e) | 11.5 min (691 s) | 2,480,428 KiB (2.37 GiB) |
+| macro_lv | before refinement (8f5da0e) | 13.4 min (805 s) | 2,481,672 KiB (2.37 GiB) |
+| macro_fast | refined (2d321a7) | 9.1 min (545 s) | 2,480,712 KiB (2.37 GiB) |
+| macro_lv | refined (2d321a7) | 11.5 min (693 s) | 2,481,708 KiB (2.37 GiB) |
+
+**The macro before refinement ran over both CPU budgets.** Between the two commits the delay
+line, the row decoder, the sense latch and the reference changed, and the macro decks did not;
+which change saved the time was not isolated. Both macro runs of the refined circuits are within
+their CPU budgets at tt.
+
+**Peak memory follows the netlist, not the length of the run.** It is the same to within 0.1% in
+the fast and the low-voltage run, before and after refinement, and half of it was taken within
+3 s of the start, while ngspice built the circuit. It is 2.37 GiB in every run above, within 2.5 GB
+read as GiB and 1.6% above it read as 10^9 bytes (2.54 x 10^9 bytes). Six such runs in parallel
+(`-j 6`) need about 15 GB of the machine's 23 GiB.
+
+The whole `signoff run -j 6` of the refined circuits took 61.5 min of wall time and 314
+CPU-minutes, and its largest process 2,481,764 KiB: 53 min for the rows, 8.5 min for the planted
+fault. `.ci/run` prints the time of the whole CI at its end.
