@@ -29,8 +29,11 @@ cover is on the open list in signoff/pending.
        accesses.
      - macro_typical and macro_fast run an ascending march with inverse data
        in neighbouring words, address steps 7 to 8 and 15 to 0, and a read of
-       a 1 right after an access to a word holding 0. The access case at ss
-       and ff that checks the previous word after each write is pending.
+       a 1 right after an access to a word holding 0. Both writing phases of
+       the march ascend, so a stale wwl of the previous word during a write
+       leaves that word holding its neighbour's data, which its next read
+       finds; macro_fast and macro_lv run this at every corner and both
+       temperature ends.
    * - R2
      - Clock to sequencer outputs was budgeted at 1.0 ns, while the kit's
        slow Liberty gives 1.35 to 1.6 ns, so access reaches 4.1 to 4.3 ns.
