@@ -115,6 +115,16 @@ the fast and the low-voltage run, before and after refinement, and half of it wa
 read as GiB and 1.6% above it read as 10^9 bytes (2.54 x 10^9 bytes). Six such runs in parallel
 (`-j 6`) need about 15 GB of the machine's 23 GiB.
 
+**Each transistor costs about 700 KiB in ngspice, whatever its size.** The kit's
+sky130_fd_pr__nfet_01v8 and pfet_01v8 are subcircuits that hold their binned model cards inside
+them, so every instance brings its own copy. An operating point of N nfet_01v8 instances
+(w=0.42, l=0.15, each with 1 kOhm to ground, tt models, ngspice 45 under `/usr/bin/time -f %M`)
+peaked at 161,168 KiB for N = 100 and 370,936 KiB for N = 400: 699 KiB an instance. The macro
+has 3,095 kit transistors (2,048 in the cells, 560 in the column periphery, 487 in the shared
+periphery), which accounts for 2.1 GiB of its 2.37 GiB. The budget of 2.5 x 10^9 bytes would
+need about 60 fewer transistors; none of those the macro has is spare, so the 1.6% stays as
+measured.
+
 The whole `signoff run -j 6` of the refined circuits took 61.5 min of wall time and 314
 CPU-minutes, and its largest process 2,481,764 KiB: 53 min for the rows, 8.5 min for the planted
 fault. `.ci/run` prints the time of the whole CI at its end.
