@@ -127,4 +127,6 @@ measured.
 
 The whole `signoff run -j 6` of the refined circuits took 61.5 min of wall time and 314
 CPU-minutes, and its largest process 2,481,764 KiB: 53 min for the rows, 8.5 min for the planted
-fault. `.ci/run` prints the time of the whole CI at its end.
+fault. The whole `.ci/run` on a clean clone of commit 7b1fb88, with an empty HOME and the same
+circuits, printed "CI time: 3292 s" (54.9 min), used 281 CPU-minutes under `/usr/bin/time -v`,
+and its largest process 2,481,708 KiB. It gave the same figures as the run above.
