@@ -2,9 +2,10 @@
 
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 BUILD := build/rtl
+GDS := build/gds/column.gds
 
 .PHONY: all test clean
-all: $(BUILD)/sequencer.so
+all: $(BUILD)/sequencer.so $(GDS)
 
 # vlnggen takes its output name from a .v source only, so the .sv sources come out as a bare
 # ".so" beside "_obj_dir". It also exits with status 0 when Verilator fails, so the move is the
@@ -15,10 +16,27 @@ $(BUILD)/sequencer.so: $(RTL)
 	cd $(BUILD) && ngspice vlnggen -- --top-module sequencer_cosim $(addprefix $(CURDIR)/,$(RTL))
 	mv $(BUILD)/.so $@
 
-# The project's tests: the Python searches' unit tests, then the whole sign-off
+# drawn column, never committed
+$(GDS): layout/column.py
+	python3 layout/column.py $@
+
+# The project's tests: the Python searches' unit tests, then the whole sign-off of the drawn
+# column and of the macro
 test: all
 	python3 -m pytest -q
+	signoff run signoff/column.toml -j 3
 	signoff run signoff/dingo_bank.toml -j 6
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) build/gds
+
+.PHONY: cell-sizing crossings
+
+# Bitcell sweeps against cell ratio and pull-up ratio, into doc/cell_sizing.md and its plots
+cell-sizing:
+	python3 -m dingo.cell_sizing
+
+# Each block's shortest bench at the crossings of the specification's ranges, into
+# doc/crossings.md. Run by hand, not in CI.
+crossings: all
+	python3 -m dingo.crossings

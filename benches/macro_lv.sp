@@ -34,10 +34,13 @@ cload15 data_out15 0 10f
 * KLU factors this matrix in a fifth of the time of the default solver, and bypass skips
 * the devices of idle rows, which saves about a third of each iteration.
 .option klu bypass=1
-.tran 0.1n {stimulus_stop} 0 1n
+* A 10 ns step cap lets the idle part of each cycle pass in a few points, while the edges of
+* every access still set their own short steps.
+.tran 0.1n {stimulus_stop} 0 10n
 
 .control
 run
+rusage totiter traniter tranpoints trantime
 .include $ROOT/tests/cases/march_lv_expected.spice
 let half = @vsupply[dc] / 2
 

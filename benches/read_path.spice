@@ -6,8 +6,11 @@
 
 vsupply vdd 0 {supply}
 * delay-line bias from its own rail, so that it stays out of the supply current
+* A corner can move ibias with its params, which signoff writes again after the deck, so they
+* override this default.
+.param ibias = 10u
 vbias_rail bias_rail 0 {supply}
-ibias_source bias_rail ibias 10u
+ibias_source bias_rail ibias {ibias}
 
 xperiphery clk reset_n enable write address0 address1 address2 address3
 + data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15

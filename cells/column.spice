@@ -31,11 +31,5 @@ xcell15 wwl15 rwl15 wbl wblb rbl vdd vss bitcell
 xprecharge precharge_n rbl vdd precharge
 xwrite data wbl wblb vdd vss write_driver
 xlatch sense_enable rbl vref data_out vdd vss sense_latch
-
-* wire loads
-* About 50 um of metal 1 along 16 cells and the periphery at 0.15 fF/um, with neighbours.
-cwire_rbl rbl vss 7.5f
-cwire_wbl wbl vss 7.5f
-cwire_wblb wblb vss 7.5f
 .ends column
 

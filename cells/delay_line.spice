@@ -6,11 +6,13 @@
 * small switch pair, the starving device sets the current
 XPS slow input vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNS slow input starve vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* same as the bias diode, 10 uA
-XNB starve nbias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* restoring inverter, pfet doubled for a sharp rising tap
-XPR output slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XNR output slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* same as the bias diode, 10 uA, 8 um2 so the two match
+XNB starve nbias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* restoring inverter
+* Twice minimum length, because its threshold on the slow ramp sets the tap and its mismatch
+* moved tap 1 by about 30 ps sigma at minimum size. The pfet is doubled for a sharp rising tap.
+XPR output slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
+XNR output slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends delay_line_stage
 
 .subckt delay_line start mode_q ibias sense_enable vdd vss
@@ -18,20 +20,23 @@ XNR output slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 * bias
 * 10 uA flows into ibias from outside the macro. Long devices keep the mirrored current flat
 * against the drain swing of the starved stages.
-XDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 * holds the mirror gates against the kick of the switching stages
 XBYPASS vss ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * tap 1, fast mode
-* The gate capacitors set the taps. Measured from start to sense_enable with the load of 16
-* latches and the wire, tap 1 is 1.71 ns at ss, -40 C, 1.62 V and 1.23 ns at fs, 125 C, 1.62 V.
-* A 0 reaches vref - 100 mV 1.15 ns and 1.02 ns after start at those corners.
+* The gate capacitors set the taps. Measured from start to sense_enable on the read-path rig
+* with the extracted column, tap 1 is 1.67 ns at ss, -40 C, 1.62 V and 1.17 ns at fs, 125 C,
+* 1.62 V. A 0 reaches vref - 100 mV 1.12 ns and 0.99 ns after start at those corners. The tap
+* shortens when hot, because the restoring inverter trips higher on the ramp, while the read
+* path does not, so fs at 125 C sets the read margin of a 0 and ss at -40 C the access time.
 xstage1 start tap1 slow1 ibias vdd vss delay_line_stage
-XCAP1 vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XCAP1 vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * tap 2, low-voltage mode
-* 2.82 ns at ss, -40 C, 1.4 V and 1.76 ns at fs, 125 C, 1.4 V. A 0 reaches vref - 100 mV
-* 1.86 ns and 1.38 ns after start there. The tap is kept short because droop grows with it.
+* 3.09 ns at ss, -40 C, 1.4 V and 1.73 ns at fs, 125 C, 1.4 V on the same rig. A 0 reaches
+* vref - 100 mV 1.90 ns and 1.41 ns after start there. The tap is kept short because droop grows
+* with it.
 xstage2 tap1 tap2 slow2 ibias vdd vss delay_line_stage
 XCAP2 vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 

@@ -16,9 +16,10 @@ XRB6 bot5 bot6 vss sky130_fd_pr__res_high_po w=0.35 l=8.0
 XRB7 bot6 vss vss sky130_fd_pr__res_high_po w=0.35 l=8.0
 
 * bypass, about 3.6 pF
-* Sixteen latches firing together lift vref by at most 3 mV. When sense_enable falls they pull it
-* down by up to 13 mV (ff, 1.98 V), and the divider (about 19 kohm seen from vref) restores it to
-* within 1 mV before the next sense in fast mode.
+* Sixteen latches firing together lift vref by a few mV. When sense_enable falls they pull it
+* down by up to 27 mV (ff, 1.98 V, drawn latches), and the divider (about 19 kohm seen from vref)
+* restores it to within 4.2 mV before the next sense in fast mode, which moves the read threshold
+* by less than a tenth of the smallest read margin.
 XBYP1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XBYP2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends reference

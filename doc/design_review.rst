@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the plan and the
 specification found six more cases (S1 to S6). No case of the second reading
-was simulated before it was entered here. The table keeps each failing case,
+was simulated before it was entered here. The first schematic macro was then
+read cell by cell and bench by bench and its read path probed, which gave C1
+to C6. The table keeps each failing case,
 its severity, the fix, and the test or run that covers it. A run named here is
 a signoff row or bench of signoff/dingo_bank.toml, and "pending" means the
 cover is on the open list in signoff/pending.
@@ -49,8 +51,7 @@ cover is on the open list in signoff/pending.
      - vref near 0.7 vdd. The offset is searched on a floating precharged
        rbl, so its mean includes the kick.
      - The offset bench, the kick printed by rbl_fast and rbl_lv, and the
-       goals rbl_margin_fast_mv and rbl_margin_lv_mv (mean offset magnitude
-       plus five sigmas below the smaller rbl signal).
+       read-margin goals of S3.
    * - R4
      - Taking mean minus five sigma on the smaller butterfly lobe hides the
        tail of each lobe. The write margin had the same flaw.
@@ -126,15 +127,23 @@ cover is on the open list in signoff/pending.
      - serious
      - Project goals hold the smaller rbl signal above the mean offset
        magnitude plus five sigmas in both modes.
-     - The goals rbl_margin_fast_mv and rbl_margin_lv_mv. Read-stack and
-       delay-line mismatch in those goals is pending.
+     - The rbl benches run with 30 mismatch samples at fs, 125 C in both
+       modes (rows rbl_one_fast_sigma, rbl_zero_fast_sigma, rbl_one_lv_sigma,
+       rbl_zero_lv_sigma), so that read stack, precharge, delay line and latch
+       all draw. The goals read_margin_one_fast_mv, read_margin_zero_fast_mv,
+       read_margin_one_lv_mv and read_margin_zero_lv_mv hold the smallest
+       signal of each value, ibias ends included, above the mean offset
+       magnitude plus five sigmas of the read path and the latch combined.
    * - S4
      - The write driver has no enable, and a data_q that loads on every
        access swings wbl and wblb beside the floating rbl during a read.
      - serious
      - data_q loads only on writes, when rbl stays precharged.
-     - Fixed in the sequencer. The extracted rbl runs with data_in changing
-       during reads are pending with the drawn column.
+     - Fixed in the sequencer. rbl_fast and rbl_lv run on the extracted
+       column with data_in differing from the last written word at every
+       read, and the rows write_bitline_swing_fast and write_bitline_swing_lv
+       (every corner and both temperature ends) hold the swing of wbl and
+       wblb from 2 ns before sense enable to 4 ns after within 100 mV.
    * - S5
      - One common bridge delay hides output skew in the routed sequencer, so
        a late address bit can let a new write open the previous row.
@@ -152,3 +161,67 @@ cover is on the open list in signoff/pending.
        reset_write_errors, ss and ff at both temperature ends) drops reset_n
        half way through a write to word 9 and reads words 0 and 1 back on the
        read-path rig.
+   * - C1
+     - The delay line's taps scale with ibias, which comes from outside the
+       macro, and no range was stated or run. At fs, 125 C, 1.62 V tap 1
+       fired 0.21 ns after a 0 reached vref - 100 mV, and 10 % more bias
+       takes about 0.12 ns off it. At ss, -40 C, 10 % less bias adds about
+       0.17 ns to an access that had 0.44 ns left.
+     - serious
+     - The README states ibias as 9 to 11 uA. Where a tap is tightest the
+       ends of that range are kept as rows: access_time_bias_low (ss,
+       -40 C, 9 uA), rbl_one_fast_bias_low and rbl_one_lv_bias_low (sf and
+       fs, 125 C, 9 uA), rbl_zero_fast_bias_high and rbl_zero_lv_bias_high
+       (fs, 125 C, 11 uA), and the read-margin goals take the smaller of
+       each pair.
+     - Those rows in signoff/dingo_bank.toml, and ``make crossings``
+       (doc/crossings.md) with both ends of the range at the tightest
+       corner of each tap.
+   * - C2
+     - The cell-ratio and pull-up-ratio sweeps that the specification
+       names as the source of the cell's sizes did not exist.
+     - serious
+     - Hold SNM, write margin and retention voltage swept against both
+       ratios at the corners that bound each, the chosen point marked and
+       argued in the bitcell's comments.
+     - ``make cell-sizing`` (doc/cell_sizing.md and its two plots).
+   * - C3
+     - CI took 51 to 55 minutes on 8 cores and 281 to 314 CPU-minutes, so a
+       2-core runner could not finish in 120 minutes. A fifth of macro_lv's
+       time points fell in idle stretches, and the planted predecoder fault
+       reran a whole macro run.
+     - serious
+     - Macro decks cap the step at 10 ns. ngspice's own cut of the
+       truncation tolerance to 1 for circuits with XSPICE devices is undone
+       with xtrtol=7, which halves a macro run's time points. The rbl
+       benches stop after the first read, which is all they measure. The
+       predecoder fault now aims at a short decoder bench that checks every
+       wordline one-hot at every corner.
+     - CI time and CPU-minutes of the final run, and the compared runs, in
+       doc/design_notes.md; the decoder bench and row
+       decoder_onehot_errors.
+   * - C4
+     - Access was 3.56 ns at ss, -40 C, 1.62 V on the schematic, 0.44 ns
+       inside the limit before extraction and before per-output sequencer
+       delays.
+     - moderate
+     - With the column extracted, access at ss, -40 C is 3.75 ns at 10 uA
+       and 3.87 ns at 9 uA. Read-path mismatch left no time to take out of
+       tap 1 at fs, 125 C (see design notes), so tap 1 keeps its slow-cold
+       length and the 0 is made faster instead, with a wider read stack.
+     - access_time and access_time_bias_low on the extracted column.
+   * - C5
+     - The d_cosim delay is one number from the slow Liberty at every
+       corner, so fast logic never meets slow analog, and at ff access is
+       overstated.
+     - moderate
+     - Per-output delays from the flow's slow and fast timing, each through
+       its own digital buffer.
+     - Pending with the flow (corner_logic_delays in signoff/pending).
+   * - C6
+     - Nothing said that the macro has no feedback amplifier and no
+       self-biased block, so that stability and start-up runs do not apply.
+     - minor
+     - The README says so. The delay line takes its bias from the ibias pin
+       and the reference is a passive divider.
+     - None needed.

@@ -23,7 +23,7 @@ Only the sense timing differs between the modes. mode must be 1 before vdd falls
    | precharge_n  read_enable  write_enable  address_q[3:0]  data_q[15:0]  sense_start  mode_q
    v
  [row_decoder] --rwl[15:0], wwl[15:0]--> 16 x [column] --> data_out[15:0]
- [delay_line]  --sense_enable---------> 16 x [column]      (ibias, 10 uA, from outside)
+ [delay_line]  --sense_enable---------> 16 x [column]      (ibias, 9 to 11 uA, from outside)
  [reference]   --vref-----------------> 16 x [column]
  column = 16 x [bitcell] + [precharge] + [write_driver] + [sense_latch]
 ```
@@ -31,6 +31,17 @@ Only the sense timing differs between the modes. mode must be 1 before vdd falls
 Every analog block is a hand-written SPICE subcircuit in cells/, on the kit's nfet_01v8 and
 pfet_01v8 (with res_high_po and cap_mim_m3_1 in the reference). The sequencer is in rtl/ and runs
 inside every macro testbench through ngspice's d_cosim with Verilator.
+
+The column is drawn by layout/column.py under the kit's ordinary logic rules, 6.0 um wide and
+about 110 um tall: the sense latch with its common-centroid input pair at the bottom, the write
+driver, sixteen bitcells and the precharge at the top. Every bench that holds a column simulates
+its extraction, with the schematic decoder, delay line and reference driving it.
+
+![Drawn column](doc/column_layout.png)
+
+The macro holds no feedback amplifier and no self-biased block. The delay line takes its bias
+from the ibias pin and the reference is a passive divider, so no stability or start-up run
+applies.
 
 ## Pins
 
@@ -44,7 +55,7 @@ inside every macro testbench through ngspice's d_cosim with Verilator.
 | data_in[15:0] | in | Write data |
 | data_out[15:0] | out | Read data, held until the next read |
 | mode | in | 0 fast mode, 1 LV mode, loaded during reset and at every access |
-| ibias | in | Delay-line bias, 10 uA sunk into the macro |
+| ibias | in | Delay-line bias, 10 uA nominal sunk into the macro, 9 to 11 uA allowed |
 | vdd, vss | supply | One supply for array, periphery and reference |
 
 ## Results
@@ -104,11 +115,17 @@ The main job, the checkerboard march on the whole macro in fast mode at the typi
 make && signoff sim signoff/dingo_bank.toml macro_fast --corner tt -j 3
 ```
 
-The tests, the pytest suite and then the whole sign-off:
+The tests, the pytest suite and then the whole sign-off of the drawn column and of the macro:
 
 ```
 make test
 ```
+
+Two longer sweeps run by hand and write their results, misses included, into doc/:
+`make cell-sizing` sweeps the bitcell against cell ratio and pull-up ratio (doc/cell_sizing.md,
+about 2 CPU-minutes), and `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges and at both ends of the ibias range (doc/crossings.md, about 15
+CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws doc/column_layout.png from the GDS.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the open list in signoff/pending, which CI prints.
@@ -118,9 +135,10 @@ is on the open list in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the column, periphery and dingo_bank levels above them |
+| layout/ | The column's gdstk script and the generator of its picture; `make` writes build/gds/column.gds |
 | rtl/ | Sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a bench of signoff/dingo_bank.toml |
-| dingo/ | SNM, write-trip and retention searches, run after the cell benches |
+| benches/ | ngspice testbenches, one a bench of the sign-off configurations, and the crossings configuration |
+| dingo/ | SNM, write-trip and retention searches, run after the cell benches, and the cell-sizing and crossings sweeps |
 | tests/ | pytest tests of the searches, stimulus generators and their output in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | Sign-off configuration, the locked limits and the open list |
-| doc/ | Design review and design notes |
+| signoff/ | Sign-off configurations of the macro and of the drawn column, the locked limits and the open list |
+| doc/ | Design review, design notes, cell sizing, crossings and the layout picture |

@@ -30,11 +30,16 @@ write of each run now starts its file afresh.
 **Retention took 3.7 CPU-s a run.** A node step of a 64th of the supply and a 600 mV top brought
 it to 2.4 CPU-s, and moved the retention voltage by at most 0.5 mV on 15 compared samples.
 
-**Retention misses its stretch goal.** The goal takes the worst mean (384 mV at fs, 125 C) plus
-five times the worst sigma (34 mV at fs, -40 C), which gives 554 mV against 500 mV, although no
-single corner exceeds 465 mV. Wider pull-downs with 0.16 um pull-ups gave a worst mean of 369 mV
-but a sigma of 38 mV, so about 559 mV, and were not kept. These figures come from `signoff sim`
-runs of the retention bench with 30 samples at every corner and both temperature ends.
+**Retention missed its stretch goal with minimum pull-ups.** The goal takes the worst mean
+(384 mV at fs, 125 C) plus five times the worst sigma (34 mV at fs, -40 C), which gave 554 mV
+against 500 mV with 0.42/0.15 pull-ups, although no single corner exceeded 465 mV. Wider
+pull-downs with 0.16 um pull-ups gave a worst mean of 369 mV but a sigma of 38 mV, so about
+559 mV, and were not kept. Pull-ups of 0.84/0.17 meet it: at 0.17 um the hot and the cold
+retention voltage meet (336 and 339 mV without mismatch), and the larger area cuts the worst
+sigma to 24 mV, for 462 and 463 mV at mean plus five sigma. Write margin loses 62 mV of its
+five-sigma figure and keeps 55 mV above its bound. These figures come from `signoff sim` runs of
+the retention, hold_snm and write_margin benches with 30 samples at every corner and both
+temperature ends on the schematic cell, recorded in doc/cell_sizing.md.
 
 ## Column periphery
 
@@ -65,7 +70,53 @@ switch closed.
 **Trials near the flip had not settled at data_out.** The search reads each decision from the
 latch's own output nodes at the end of the trial.
 
+## Drawn column
+
+The column is drawn by layout/column.py at a 6.0 um pitch: the sense latch at the bottom, the
+write driver, sixteen bitcell tiles with every other row mirrored so that two rows share an
+n-well, and the precharge at the top. Bitlines, data and the supplies run vertically on metal 2
+at fixed tracks, wordlines and rails horizontally on metal 1, and sense_enable and vref on
+metal 3 across the latch. Every tile carries its own substrate and well taps. `signoff run
+signoff/column.toml` checks it in both DRC decks and netgen LVS and simulates the extraction.
+
+**li came too close to the cell's ground contact.** The q gate contact's li sat 0.10 um from the
+upper contact of the pull-downs' shared source (li.3 in both decks). That source keeps only the
+contact under the vss rail.
+
+**The tile did not follow size changes.** With a wider read device the read stack ran into the
+n-well, and with wider access and pull-down devices the rbl contact fell outside its li. The
+strip now takes its height from its widest device and each bitline contact its own contact row.
+Access and pull-down widths must stay equal, because they share a drain with no room for a
+step, and the script asserts it.
+
+**The wider pull-ups broke li spacing under the qb contact.** At 0.84 um a pull-up strip holds two
+contact rows, whose li came 0.135 um from the qb gate contact's li below it. The pull-up strip
+moved up by 0.04 um.
+
+**The drawn rbl carries more than the schematic's estimate.** The extraction gave 18.5 fF of
+wiring on rbl against the 7.5 fF that the schematic carried, 3.1 fF of it to wblb on the
+neighbouring metal 2 track. That coupling moves wblb by about 20 mV when rbl falls or kicks, and
+reads never see it, because the write bitlines are static then.
+
 ## Control: sequencer, decoder, delay line and bridges
+
+**The 0 had no margin against read-path mismatch at fs, 125 C.** On the extracted column the
+first mismatch runs of rbl_fast (30 samples at fs, 125 C) gave a 0 signal of 303 mV with a
+sigma of 77 mV, and 174 mV at 11 uA of bias, so the read-margin goal came out near -230 mV.
+Tap 1 fired only 0.10 ns after the 0 reached vref - 100 mV there, with rbl still falling at
+about 2 V/ns, and the sense time itself spread by about 30 ps sigma. The tap is 1.67 ns at ss,
+-40 C but 1.17 ns at fs, 125 C, although the starved ramp is the same at every corner, because
+the restoring inverter trips higher on the ramp when hot, while the read path is no faster when
+hot. A MIM capacitor in place of the gate capacitor kept the same temperature dependence and
+added the capacitor's own corner spread, a pfet gate capacitor made it worse, and a stronger
+restoring inverter did not help, so none was kept. The fix makes the 0 faster and the tap
+steadier instead: the read stack is 1.68/0.15 in place of 0.84/0.15, the bias mirror 4/2 um in
+place of 2/1 um, and the restoring inverter twice minimum length, with the tap's gate capacitor
+shortened to 0.45 um so that tap 1 at ss, -40 C, and with it the access time, stays where it
+was. On a schematic copy of the column with 15 fF of estimated rbl wire, the 0 at fs, 125 C then
+read 868 mV (691 mV at 11 uA) with a sigma of 60 mV, and 862 and 749 mV with 59 mV in
+low-voltage mode (`signoff sim` of rbl_fast and rbl_lv with 30 samples). The sign-off's own
+figures on the extracted column are in the README.
 
 **The d_cosim library build reported success when Verilator failed.** ngspice's vlnggen script
 names its output after a .v source only, so the .sv sources came out as a bare ".so", and it
