@@ -201,7 +201,7 @@ def write_doc(table, done, cpu, date):
         "corners leave the bitcell out, because it holds no resistor or capacitor, so its figures there are "
         "those of the plain device corner.",
         "",
-        f"Every figure here comes from the schematic, each line from one run without mismatch, in `make crossings` "
+        f"Every figure of the column benches comes from the extracted column with the schematic periphery, and those of hold_snm and write_margin from the schematic cell, each line from one run without mismatch, in `make crossings` "
         f"(dingo/crossings.py) of {date}, which took {cpu / 60:.1f} CPU-minutes. Each line is "
         "`signoff sim benches/crossings.toml` with the options in its Run column and `--samples 0`. "
         "The limits are those of the sign-off's rows on the same figure. Sigma and stretch rows are left out, "

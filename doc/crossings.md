@@ -4,7 +4,7 @@ The sign-off's corners pair each process corner with one end of the supply and, 
 
 The fast-mode benches (access, rbl_fast, reset_write) run from the corner's vdd and the low-voltage ones (rbl_lv, mode_change) from its vdd_lv. The cell and latch benches run at both. The passives corners leave the bitcell out, because it holds no resistor or capacitor, so its figures there are those of the plain device corner.
 
-Every figure here comes from the schematic, each line from one run without mismatch, in `make crossings` (dingo/crossings.py) of 2026-12-25, which took 15.5 CPU-minutes. Each line is `signoff sim benches/crossings.toml` with the options in its Run column and `--samples 0`. The limits are those of the sign-off's rows on the same figure. Sigma and stretch rows are left out, because one sample cannot be held to them. This file is written by the make target.
+Every figure of the column benches comes from the extracted column with the schematic periphery, and those of hold_snm and write_margin from the schematic cell, each line from one run without mismatch, in `make crossings` (dingo/crossings.py) of 2026-12-25, which took 19.7 CPU-minutes. Each line is `signoff sim benches/crossings.toml` with the options in its Run column and `--samples 0`. The limits are those of the sign-off's rows on the same figure. Sigma and stretch rows are left out, because one sample cannot be held to them. This file is written by the make target.
 
 ## Corners
 
@@ -26,58 +26,58 @@ Every figure here comes from the schematic, each line from one run without misma
 | Slow and cold | ss_cold | 1.4 V | hold_snm | snm_state0_mv = 582.78, snm_state1_mv = 582.78 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner ss_cold --at vdd=1.4` |
 | Slow and cold | ss_cold | 1.62 V | write_margin | margin_write0_mv = 573.69, margin_write1_mv = 566.68 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ss_cold` |
 | Slow and cold | ss_cold | 1.4 V | write_margin | margin_write0_mv = 445.76, margin_write1_mv = 443.4 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ss_cold --at vdd=1.4` |
-| Slow and cold | ss_cold | 1.62 V | offset | offset_mv = 31.227, kick_mv = 249.66 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold` |
-| Slow and cold | ss_cold | 1.4 V | offset | offset_mv = 21.872, kick_mv = 189.09 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold --at vdd=1.4` |
-| Slow and cold | ss_cold | 1.62 V | access | access_ns = 3.5837 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold` |
-| Slow and cold | ss_cold | 1.62 V | rbl_fast | signal_one_mv = 485.51, signal_zero_mv = 1133, signal_mv = 485.51, kick_mv = 421.98 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold` |
+| Slow and cold | ss_cold | 1.62 V | offset | offset_mv = -1.4335, kick_mv = 194.64 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold` |
+| Slow and cold | ss_cold | 1.4 V | offset | offset_mv = -2.0314, kick_mv = 147.47 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold --at vdd=1.4` |
+| Slow and cold | ss_cold | 1.62 V | access | access_ns = 3.7207 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold` |
+| Slow and cold | ss_cold | 1.62 V | rbl_fast | signal_one_mv = 496.18, signal_zero_mv = 1132.4, signal_mv = 496.18, kick_mv = 338.39 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold` |
 | Slow and cold | ss_cold | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ss_cold` |
-| Slow and cold | ss_cold | 1.4 V | rbl_lv | signal_one_mv = 420.12, signal_zero_mv = 979.04, signal_mv = 420.12, kick_mv = 331.01 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold` |
-| Slow and cold | ss_cold | 1.4 V | mode_change | errors = 0, tap_error_ns = 0.00027418 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_cold` |
+| Slow and cold | ss_cold | 1.4 V | rbl_lv | signal_one_mv = 411.57, signal_zero_mv = 980.25, signal_mv = 411.57, kick_mv = 243.93 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold` |
+| Slow and cold | ss_cold | 1.4 V | mode_change | errors = 0, tap_error_ns = 5.7507e-06 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_cold` |
 | Fast and hot at low supply | ff_hot | 1.62 V | hold_snm | snm_state0_mv = 612.82, snm_state1_mv = 612.82 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.4 V | hold_snm | snm_state0_mv = 553.67, snm_state1_mv = 553.67 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner ff_hot --at vdd=1.4` |
 | Fast and hot at low supply | ff_hot | 1.62 V | write_margin | margin_write0_mv = 522.8, margin_write1_mv = 519.62 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.4 V | write_margin | margin_write0_mv = 406.38, margin_write1_mv = 403.55 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ff_hot --at vdd=1.4` |
-| Fast and hot at low supply | ff_hot | 1.62 V | offset | offset_mv = 48.975, kick_mv = 321.33 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.4 V | offset | offset_mv = 36.247, kick_mv = 257.95 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot --at vdd=1.4` |
-| Fast and hot at low supply | ff_hot | 1.62 V | access | access_ns = 2.9778 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.62 V | rbl_fast | signal_one_mv = 475.41, signal_zero_mv = 1137, signal_mv = 475.41, kick_mv = 473.04 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.62 V | offset | offset_mv = -2.5365, kick_mv = 243.85 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.4 V | offset | offset_mv = -3.5053, kick_mv = 197.14 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot --at vdd=1.4` |
+| Fast and hot at low supply | ff_hot | 1.62 V | access | access_ns = 3.0689 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.62 V | rbl_fast | signal_one_mv = 487.84, signal_zero_mv = 1115.8, signal_mv = 487.84, kick_mv = 375.54 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.4 V | rbl_lv | signal_one_mv = 426.21, signal_zero_mv = 980.09, signal_mv = 426.21, kick_mv = 398.73 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 0.005055 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.4 V | rbl_lv | signal_one_mv = 404.31, signal_zero_mv = 979.36, signal_mv = 404.31, kick_mv = 290.43 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 8.667e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_hot` |
 | Fast and hot at low supply | fs_hot | 1.62 V | hold_snm | snm_state0_mv = 626.52, snm_state1_mv = 626.52 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.4 V | hold_snm | snm_state0_mv = 555.04, snm_state1_mv = 555.04 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner fs_hot --at vdd=1.4` |
 | Fast and hot at low supply | fs_hot | 1.62 V | write_margin | margin_write0_mv = 438.09, margin_write1_mv = 438.75 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.4 V | write_margin | margin_write0_mv = 328.98, margin_write1_mv = 326.21 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner fs_hot --at vdd=1.4` |
-| Fast and hot at low supply | fs_hot | 1.62 V | offset | offset_mv = 32.647, kick_mv = 277.54 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.4 V | offset | offset_mv = 22.768, kick_mv = 222.19 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot --at vdd=1.4` |
-| Fast and hot at low supply | fs_hot | 1.62 V | access | access_ns = 3.0694 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.62 V | rbl_fast | signal_one_mv = 483.32, signal_zero_mv = 1029.3, signal_mv = 483.32, kick_mv = 444.75 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.62 V | offset | offset_mv = -5.481, kick_mv = 216.81 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.4 V | offset | offset_mv = -6.1367, kick_mv = 172.37 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot --at vdd=1.4` |
+| Fast and hot at low supply | fs_hot | 1.62 V | access | access_ns = 3.1889 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.62 V | rbl_fast | signal_one_mv = 488.84, signal_zero_mv = 758.4, signal_mv = 488.84, kick_mv = 350.46 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.4 V | rbl_lv | signal_one_mv = 421.07, signal_zero_mv = 969.47, signal_mv = 421.07, kick_mv = 355.51 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 0.003286 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner fs_hot` |
-| Passives against transistors | ff_passives_high | 1.98 V | offset | offset_mv = 70.867, kick_mv = 429.53 | offset_mean: -60 to 60 mV | **miss** | `offset --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.6 V | offset | offset_mv = 47.438, kick_mv = 313.65 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_passives_high --at vdd=1.6` |
-| Passives against transistors | ff_passives_high | 1.98 V | access | access_ns = 2.9 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.98 V | rbl_fast | signal_one_mv = 541.92, signal_zero_mv = 1397.5, signal_mv = 541.92, kick_mv = 583.96 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_passives_high` |
+| Fast and hot at low supply | fs_hot | 1.4 V | rbl_lv | signal_one_mv = 418.51, signal_zero_mv = 770.56, signal_mv = 418.51, kick_mv = 266.3 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 1.5847e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner fs_hot` |
+| Passives against transistors | ff_passives_high | 1.98 V | offset | offset_mv = -0.667, kick_mv = 322.83 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.6 V | offset | offset_mv = -2.28, kick_mv = 237.69 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_passives_high --at vdd=1.6` |
+| Passives against transistors | ff_passives_high | 1.98 V | access | access_ns = 2.9586 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.98 V | rbl_fast | signal_one_mv = 528.5, signal_zero_mv = 1396.1, signal_mv = 528.5, kick_mv = 426.05 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_passives_high` |
 | Passives against transistors | ff_passives_high | 1.98 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.6 V | rbl_lv | signal_one_mv = 470.65, signal_zero_mv = 1123.8, signal_mv = 470.65, kick_mv = 467.44 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.6 V | mode_change | errors = 0, tap_error_ns = 0.005902 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_passives_high` |
-| Passives against transistors | ss_passives_low | 1.62 V | offset | offset_mv = 31.227, kick_mv = 249.67 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.4 V | offset | offset_mv = 21.872, kick_mv = 189.09 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low --at vdd=1.4` |
-| Passives against transistors | ss_passives_low | 1.62 V | access | access_ns = 3.5837 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.62 V | rbl_fast | signal_one_mv = 485.49, signal_zero_mv = 1133, signal_mv = 485.49, kick_mv = 421.98 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_passives_low` |
+| Passives against transistors | ff_passives_high | 1.6 V | rbl_lv | signal_one_mv = 398.37, signal_zero_mv = 1129.2, signal_mv = 398.37, kick_mv = 291.03 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.6 V | mode_change | errors = 0, tap_error_ns = 0.00021096 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_passives_high` |
+| Passives against transistors | ss_passives_low | 1.62 V | offset | offset_mv = -1.4335, kick_mv = 194.64 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.4 V | offset | offset_mv = -2.0316, kick_mv = 147.47 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low --at vdd=1.4` |
+| Passives against transistors | ss_passives_low | 1.62 V | access | access_ns = 3.7206 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.62 V | rbl_fast | signal_one_mv = 496.14, signal_zero_mv = 1132.5, signal_mv = 496.14, kick_mv = 338.39 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_passives_low` |
 | Passives against transistors | ss_passives_low | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.4 V | rbl_lv | signal_one_mv = 420.11, signal_zero_mv = 979.05, signal_mv = 420.11, kick_mv = 331.01 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.4 V | mode_change | errors = 0, tap_error_ns = 8.4796e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_passives_low` |
-| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | access | access_ns = 3.7005 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | rbl_fast | signal_one_mv = 485.09, signal_zero_mv = 1133, signal_mv = 485.09, kick_mv = 421.74 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.4 V | rbl_lv | signal_one_mv = 419.72, signal_zero_mv = 979.1, signal_mv = 419.72, kick_mv = 330.72 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.62 V | rbl_fast | signal_one_mv = 483.81, signal_zero_mv = 910.64, signal_mv = 483.81, kick_mv = 445.02 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot_bias_high` |
-| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.4 V | rbl_lv | signal_one_mv = 421.9, signal_zero_mv = 956.69, signal_mv = 421.9, kick_mv = 352.71 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot_bias_high` |
+| Passives against transistors | ss_passives_low | 1.4 V | rbl_lv | signal_one_mv = 411.53, signal_zero_mv = 980.29, signal_mv = 411.53, kick_mv = 243.93 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.4 V | mode_change | errors = 0, tap_error_ns = 1.2439e-06 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_passives_low` |
+| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | access | access_ns = 3.8356 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold_bias_low` |
+| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | rbl_fast | signal_one_mv = 497.83, signal_zero_mv = 1132.3, signal_mv = 497.83, kick_mv = 340.57 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold_bias_low` |
+| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.4 V | rbl_lv | signal_one_mv = 402.83, signal_zero_mv = 982.68, signal_mv = 402.83, kick_mv = 243.01 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold_bias_low` |
+| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.62 V | rbl_fast | signal_one_mv = 498.87, signal_zero_mv = 567.39, signal_mv = 498.87, kick_mv = 359.24 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot_bias_high` |
+| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.4 V | rbl_lv | signal_one_mv = 391.7, signal_zero_mv = 664.1, signal_mv = 391.7, kick_mv = 235.94 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot_bias_high` |
 
 ## Misses
 
-- ff_passives_high, 1.98 V, offset (sense latch): offset_mean (offset_mv = 70.867)
+None.
 
 ## Bias override
 
