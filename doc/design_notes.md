@@ -48,20 +48,53 @@ charge from the floating rbl while vref, on the bypass capacitor, barely moves. 
 showed a mean offset of +170 mV and a sigma of 11 to 13 mV. Each latch now senses against its own
 vref_local node, which is fed from the shared tap only while sense_enable is low and carries a
 copy of the column side of rbl (16 read-access drains, a precharge drain and the wire), so the
-kick is common mode. The copy must be retuned to the drawn rbl.
+kick is common mode. On the drawn column, with the wider read stack, the copy's gate capacitor
+grew from 0.9/1.0 to 2.4/1.0 um, which took the mean offset of the extracted column from -37 mV
+to within 1.5 mV of zero at tt, ff 125 C and ss -40 C (offset bench without mismatch).
 
 **The feed switch's turn-off charge moved the mean offset by about 10 mV.** A dummy switch of half
 its width on rbl cancels it.
 
-**Offset sigma was 8 to 13 mV.** The input pair is now 4/0.5 um and the regenerative nfets 2/0.3
-um, since about 0.4 of their mismatch reaches the input. The worst sigma is 5.58 mV at ff, 125 C
-(offset bench, 30 samples at each corner and temperature end).
+**Offset sigma was 8 to 13 mV.** The input pair went to 4/0.5 um and the regenerative nfets to
+2/0.3 um, since about 0.4 of their mismatch reaches the input. The worst sigma was then 5.58 mV
+at ff, 125 C (offset bench, 30 samples at each corner and temperature end).
+
+**Offset sigma against the 5 mV stretch, three attempts.** A run with one device group's mismatch
+switched off at a time (the kit's mult in its mismatch formula) showed the regenerative nfets
+alone at 5.37 mV and the input pair at 3.39 mV at ff, 125 C, with every other group under
+0.7 mV. Each attempt ran the offset bench with 30 samples at ff, 125 C, then at every corner and
+temperature end for a candidate.
+
+| Attempt | Change | Worst sigma | Other figures | Kept |
+|---|---|---|---|---|
+| 1 | Regenerative nfets 2/0.3 to 2/0.6 | 6.62 mV at ff, 125 C, schematic column | mean 77.1 mV, over its 60 mV bound | no |
+| 2 | Input pair 4/0.5 to 8/0.5 | 4.14 mV at ff, 125 C, schematic column; 5.03 mV with 300 samples on the drawn latch | mean 21.4 mV, access 3.586 against 3.557 ns at ss, -40 C, every rbl signal above 400 mV | yes |
+| 3 | Regenerative nfets 2/0.3 to 4/0.3, with the 8/0.5 pair | 3.23 against 4.60 mV at ff, 125 C on a schematic copy of the column | access 3.657 against 3.587 ns at ss, -40 C (3.773 against 3.703 ns at 9 uA), which on the extracted column would leave about 0.09 ns to the 4 ns limit | no |
+
+The wider pair lowers the pair's overdrive, which shrinks the share of the regenerative nfets'
+mismatch that reaches the input. Attempt 3 was not kept, because it buys the stretch with access
+time, which binds. The sign-off's own sigma on the extracted column is in the README, and the
+stretch stays listed where it misses.
 
 **The latch resolved in 567 to 660 ps at ss, -40 C.** The kick lowered the input common mode and
 with it the pair's overdrive. About 20 fF on each input halves the kick, and a 4 um tail, wider
 SR-latch pfets and a wider output pfet bring the resolve time to 442 ps at ss, 125 C, 1.62 V with
-about 100 mV of input. rbl is now about 41 fF, not 25 fF, and a 0 still develops in 175 ps at
-ss, -40 C, 1.62 V.
+about 100 mV of input. rbl was then about 41 fF, not 25 fF, and a 0 still developed in 175 ps
+at ss, -40 C, 1.62 V. On the drawn latch the SR latch's and the core's wiring add about 90 and
+50 ps, for 586 ps at ss, 125 C (a resolve deck on the extracted latch).
+
+**The drawn inputs first coupled unevenly to switching nodes.** In the first drawing the mid_rbl
+lane ran beside the rbl track (2.15 fF) and vref_local ran beside sense_enable (1.79 fF), which
+raised the extracted sigma to 5.04 mV against 4.49 mV on the schematic with 100 samples and moved
+the mean by 7 mV. The pair is now one ABBA row with both input gates contacted below it, the mid
+lanes run beside static nets (the vdd track and a vdd shield), and the couplings are 0.48 and
+0.26 fF, for 4.49 mV with 100 samples.
+
+**A single 4 um tail finger gave 5.01 against 4.60 mV with 300 samples.** It was drawn to match
+the schematic's model bin and gained 10 ps, and the tail went back to two 2 um fingers. Fingers
+simulate weaker than one device of the same total width in this kit (8/0.5 drawn as two 4/0.5
+fingers carries 5.8% less current at a 1 V gate and drain, tt), so the drawn latch is a few per
+cent slower than its schematic.
 
 **The offset bench could not pull rbl down from vdd at sf, -40 C.** A minimum bench switch barely
 conducts there, and a larger one would load rbl. rbl now starts from the operating point with the
@@ -181,3 +214,42 @@ CPU-minutes, and its largest process 2,481,764 KiB: 53 min for the rows, 8.5 min
 fault. The whole `.ci/run` on a clean clone of commit 7b1fb88, with an empty HOME and the same
 circuits, printed "CI time: 3292 s" (54.9 min), used 281 CPU-minutes under `/usr/bin/time -v`,
 and its largest process 2,481,708 KiB. It gave the same figures as the run above.
+
+## Cutting the run time (first circuit review C3)
+
+The runs below are single `signoff sim ... --corner tt --at temp=27` runs under
+`/usr/bin/time -v`, with `rusage totiter traniter tranpoints trantime` in the macro decks, each
+compared with the same deck before the change. The macro runs gave 0 errors in every case.
+
+| Change | Bench and netlist | Before | After |
+|---|---|---|---|
+| Step cap 1 ns to 10 ns | macro_lv, schematic column | 18,148 to 19,430 points, 475 to 509 s of transient (-40 and 125 C) | 13,889 points, 361 s |
+| The same | supply_current, schematic column | 142.28 uA | 142.23 uA |
+| Gear integration in place of trapezoidal, with the 10 ns cap | macro_lv, schematic column | 13,889 points, 361 s | 18,477 points, 439 s, not kept |
+| xtrtol=7 | macro_fast, extracted column | 12,842 points, 587 CPU-s, 2,638,180 KiB | 321 CPU-s, same memory |
+| The same | macro_lv, extracted column | | 358 CPU-s |
+| The same | supply_current, extracted column | 175.81 uA | 176.59 uA |
+| The same | access, extracted column, ss -40 C, 10 and 9 uA | 3.7437 and 3.8638 ns | 3.7470 and 3.8670 ns |
+| rbl benches stop 10 ns after the first read | rbl_fast, schematic | 25.6 s, signal 543.23 mV, kick 337.1 mV | 9.6 s, the same figures |
+| The same, and a 0.5 ns step cap | rbl_lv, schematic | 26.7 s, signal 463.35 mV | 7.7 s, 463.40 mV |
+| Predecoder fault on the decoder bench | decoder, schematic | one macro run of about 9 CPU-minutes a corner | 14 s a run, 32 errors at tt |
+
+**ngspice tightens the step control of any circuit that holds an XSPICE device.** The run log of
+every macro run says "Reducing trtol to 1 for xspice 'A' devices". The sequencer's d_cosim and
+its bridges are such devices, so every transistor of the macro was stepped to a truncation
+tolerance seven times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
+The control variable xtrtol restores 7 (signoff's `[spice] init` sets it for every run of
+signoff/dingo_bank.toml), which halved the time points and iterations of a short macro run (1,629
+to 756 points, 5,969 to 3,244 iterations over the first 230 ns). The figures above moved by at
+most 0.4%.
+
+**The extracted column costs half as much again per iteration.** Magic gives each column 788
+capacitors, 589 of them between signal nets and 376 under 0.05 fF, so 16 columns add about
+12,600 capacitors to 3,100 transistors. Over the first 230 ns of macro_fast the matrix load took
+53.7 s against 35.7 s on the schematic column, the LU factor 9.5 s against 6.8 s and the
+truncation check 5.2 s against 1.0 s. The extraction is signoff's own and is kept whole; xtrtol
+pays for it.
+
+**A macro run now needs 2.64 GB.** The drawn latch is fingered, so the extracted column holds
+175 transistors against the schematic's 163, and the capacitors add the rest. Six runs in
+parallel take about 16 GB of the machine's 23 GiB.
