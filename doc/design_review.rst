@@ -197,18 +197,21 @@ cover is on the open list in signoff/pending.
        benches stop after the first read, which is all they measure. The
        predecoder fault now aims at a short decoder bench that checks every
        wordline one-hot at every corner.
-     - CI time and CPU-minutes of the final run, and the compared runs, in
-       doc/design_notes.md; the decoder bench and row
-       decoder_onehot_errors.
+     - ``.ci/run`` on a clean clone of commit 6dad3bd: 35.9 minutes and 212
+       CPU-minutes on 8 cores, with the compared runs in doc/design_notes.md;
+       the decoder bench and row decoder_onehot_errors, which catches the
+       fault in 36 s.
    * - C4
      - Access was 3.56 ns at ss, -40 C, 1.62 V on the schematic, 0.44 ns
        inside the limit before extraction and before per-output sequencer
        delays.
      - moderate
-     - With the column extracted, access at ss, -40 C is 3.75 ns at 10 uA
-       and 3.87 ns at 9 uA. Read-path mismatch left no time to take out of
-       tap 1 at fs, 125 C (see design notes), so tap 1 keeps its slow-cold
-       length and the 0 is made faster instead, with a wider read stack.
+     - With the column extracted, access at ss, -40 C is 3.72 ns at 10 uA
+       and 3.84 ns at 9 uA. Tap 1 keeps its slow-cold length, because every
+       0.05 ns taken out of it costs 100 to 150 mV of the 0's mean at fs,
+       125 C, where the read-margin goal of a 0 keeps 221 mV, while access
+       keeps 0.16 ns at 9 uA. The 0 was made faster instead, with a wider
+       read stack (design notes).
      - access_time and access_time_bias_low on the extracted column.
    * - C5
      - The d_cosim delay is one number from the slow Liberty at every

@@ -128,8 +128,9 @@ moved up by 0.04 um.
 
 **The drawn rbl carries more than the schematic's estimate.** The extraction gave 18.5 fF of
 wiring on rbl against the 7.5 fF that the schematic carried, 3.1 fF of it to wblb on the
-neighbouring metal 2 track. That coupling moves wblb by about 20 mV when rbl falls or kicks, and
-reads never see it, because the write bitlines are static then.
+neighbouring metal 2 track. That coupling moves the write bitlines by 20 to 52 mV when rbl falls
+or kicks (rows write_bitline_swing_fast and _lv), and reads never see it, because the write
+bitlines are static then.
 
 ## Control: sequencer, decoder, delay line and bridges
 
@@ -169,7 +170,9 @@ load the predecode lines for no gain in access time, which runs on the read word
 an address bit to both inputs of a predecoder, so 16 addresses reach 8 rows, each pair of one
 parity. The macro pattern is now a march (write the checkerboard, then at each address read it
 and write the inverse, then read the inverse), which the planted fault fails with 128 errors at
-tt (macro_fast, `signoff sim` at tt on a patched copy).
+tt (macro_fast, `signoff sim` at tt on a patched copy). The sign-off now plants the fault on the
+decoder bench, which checks every read and write wordline at its own address in 14 s and finds
+32 wrong wordline levels at every corner.
 
 ## Run cost of the macro benches (design review R6 and R7)
 
@@ -253,3 +256,13 @@ pays for it.
 **A macro run now needs 2.64 GB.** The drawn latch is fingered, so the extracted column holds
 175 transistors against the schematic's 163, and the capacitors add the rest. Six runs in
 parallel take about 16 GB of the machine's 23 GiB.
+
+**The whole CI with the drawn column takes 36 minutes.** `.ci/run` on a clean clone of commit
+6dad3bd, beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed
+"CI time: 2156 s" (35.9 min) and used 212 CPU-minutes (12,432 s user and 297 s system under
+`/usr/bin/time -v`); its largest process took 2,638,536 KiB. Of that, `signoff run
+signoff/column.toml` took about 10 s, the spec rows of signoff/dingo_bank.toml 2,100 s and the
+planted predecoder fault 36 s. An earlier clean-clone run of commit d365a27 took 34.0 min and
+200 CPU-minutes and stopped on three low-voltage rows that did not name the supply they run
+from. A 2-core runner would need about 106 minutes at the same CPU time, which leaves no room in
+a 120-minute CI run for the model, logic and flow still to come.
