@@ -174,6 +174,20 @@ tt (macro_fast, `signoff sim` at tt on a patched copy). The sign-off now plants 
 decoder bench, which checks every read and write wordline at its own address in 14 s and finds
 32 wrong wordline levels at every corner.
 
+## Sweeps outside CI
+
+**The crossings first ran on a library of their own.** benches/crossings.toml had copied the
+sign-off's library while the column was still schematic, so once the column lost its wire loads
+the crossings simulated a schematic column without them, against a latch replica tuned to the
+drawn rbl, and the offset came out at 70.9 mV at ff with high passives, 1.98 V. The crossings now
+list the column with its layout and the sign-off's simulator setting, as signoff/dingo_bank.toml
+does, and every crossing passes (doc/crossings.md). Its bench list still has to follow the
+sign-off's by hand.
+
+**signoff prints a figure that a deck prints twice as its range.** The first crossings run read
+`low..high` as no number and failed. The reader keeps such a figure as a pair, and a range is
+held to a row's limit at both ends.
+
 ## Run cost of the macro benches (design review R6 and R7)
 
 Each figure is one `signoff sim signoff/dingo_bank.toml BENCH --corner tt --at temp=27 -j 1`
