@@ -19,7 +19,7 @@ creference vref 0 2p
 rdata vss data 300
 
 * wordline load of the 15 other columns, one read access gate each
-XRWL 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 nf=1
+XRWL 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=51.0 ps=51.0 nf=1
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -37,24 +37,24 @@ xdecoder address0 address1 address2 address3 read_enable write_enable precharge_
 + precharge_n vdd 0 row_decoder
 
 * wordline loads of 16 columns
-* One read access (0.84/0.15) per column on a read wordline, two write accesses (0.84/0.3) per
+* One read access (1.68/0.15) per column on a read wordline, two write accesses (0.84/0.3) per
 * column on a write wordline, and 16 precharge gates on precharge_n.
-XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
-XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.4 ps=27.4 nf=1
+XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
+XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XWWL0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XWWL1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XWWL2 0 wwl2 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1

@@ -31,25 +31,25 @@ cload0 data_out0 0 10f
 cload1 data_out1 0 10f
 
 * rest of the row
-* Gate loads of 14 more columns: one read access (0.84/0.15) per read wordline, two write
+* Gate loads of 14 more columns: one read access (1.68/0.15) per read wordline, two write
 * accesses (0.84/0.3) per write wordline, and each latch's tail, feed and reset devices on
 * sense_enable.
-XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
-XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=24.1 ps=24.1 nf=1
+XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
+XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.15 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
 XWWL0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
 XWWL1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1
 XWWL2 0 wwl2 0 0 sky130_fd_pr__nfet_01v8 w=23.52 l=0.3 ad=6.82 as=6.82 pd=47.6 ps=47.6 nf=1

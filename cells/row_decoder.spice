@@ -12,11 +12,12 @@ XPB gate_n line_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * minimum pull-ups, one of them ends the wordline at once when the enable falls
 XPE gate_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* driver, sized for a read wordline of about 25 fF of cell gates and 20 fF of wire. A write
-* wordline carries about 85 fF of gates and takes 0.6 ns to rise at ss, -40 C, 1.62 V, which
-* the write phase allows.
-XND wordline gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
-XPD wordline gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+* driver, for a read wordline of about 50 fF of 1.68 um read-access gates and 20 fF of wire
+* A sharper rwl edge gives a 0 more time before tap 1 at fs, 125 C, about 80 mV of signal
+* against a driver of two thirds this size. A write wordline carries about 85 fF of gates,
+* which the write phase allows.
+XND wordline gate_n vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 nf=1
+XPD wordline gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 nf=1
 
 * About 130 um of metal 2 across 16 columns at 0.15 fF/um.
 cwire wordline vss 20f
@@ -127,7 +128,7 @@ XLOADP vdd precharge_request vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.8
 cwire_request precharge_request vss 8f
 xreplica vdd vdd precharge_request replica_wordline vdd vss row_decoder_gate
 * gates of 16 read access devices
-XLOADR vss replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=27.46 ps=27.46 nf=1
+XLOADR vss replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 nf=1
 * minimum NOR, it drives only the inverter below
 XNR0 hold_n precharge_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XNR1 hold_n replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

@@ -206,12 +206,13 @@ cover is on the open list in signoff/pending.
        inside the limit before extraction and before per-output sequencer
        delays.
      - moderate
-     - With the column extracted, access at ss, -40 C is 3.72 ns at 10 uA
-       and 3.84 ns at 9 uA. Tap 1 keeps its slow-cold length, because every
-       0.05 ns taken out of it costs 100 to 150 mV of the 0's mean at fs,
-       125 C, where the read-margin goal of a 0 keeps 221 mV, while access
-       keeps 0.16 ns at 9 uA. The 0 was made faster instead, with a wider
-       read stack (design notes).
+     - With the column extracted, access at ss, -40 C is 3.76 ns at 10 uA
+       and 3.88 ns at 9 uA. No time was taken out of tap 1: every 0.05 ns
+       taken out of it costs 100 to 150 mV of the 0's mean at fs, 125 C,
+       where read-path mismatch leaves the least margin. The 0 was made
+       faster instead, with a wider read stack and a stronger wordline
+       driver, and tap 1 was set to share the slack between access and the
+       0's read margin (design notes).
      - access_time and access_time_bias_low on the extracted column.
    * - C5
      - The d_cosim delay is one number from the slow Liberty at every

@@ -146,11 +146,24 @@ added the capacitor's own corner spread, a pfet gate capacitor made it worse, an
 restoring inverter did not help, so none was kept. The fix makes the 0 faster and the tap
 steadier instead: the read stack is 1.68/0.15 in place of 0.84/0.15, the bias mirror 4/2 um in
 place of 2/1 um, and the restoring inverter twice minimum length, with the tap's gate capacitor
-shortened to 0.45 um so that tap 1 at ss, -40 C, and with it the access time, stays where it
-was. On a schematic copy of the column with 15 fF of estimated rbl wire, the 0 at fs, 125 C then
+shortened to 0.45 um so that tap 1 at ss, -40 C, and with it the access time, stayed where it
+was (it was set to 0.475 um after the next note). On a schematic copy of the column with 15 fF of estimated rbl wire, the 0 at fs, 125 C then
 read 868 mV (691 mV at 11 uA) with a sigma of 60 mV, and 862 and 749 mV with 59 mV in
 low-voltage mode (`signoff sim` of rbl_fast and rbl_lv with 30 samples). The sign-off's own
 figures on the extracted column are in the README.
+
+**The benches loaded the wordlines as if the read stack were still 0.84 um.** The read-path rig,
+the decoder bench, the column-alone bench and the decoder's precharge-return replica carried one
+0.84/0.15 read-access gate per column on each read wordline after the stack grew to 1.68 um, so
+rwl rose about 30 ps early there, while the macro runs, with real columns, saw the full load.
+With the loads doubled, the 0 at fs, 125 C and 11 uA read 401 mV with a sigma of 82 mV, and the
+read-margin goal of a 0 in fast mode came out at about -14 mV. The read wordline driver is now
+1.5 times wider (4.5/2.25 um), which sharpens the rwl edge and gave back about 80 mV, and the
+tap-1 gate capacitor is 0.475 um long in place of 0.45 um, which moves tap 1 by about 35 ps.
+On the same rig the 0 then read 594 mV at 11 uA with a sigma of 65 mV, and access at ss, -40 C
+is 3.76 ns at 10 uA and 3.88 ns at 9 uA (`signoff sim` of rbl_fast with 30 samples at fs, 125 C,
+and of access at ss, -40 C, extracted column). A twice-wider driver gave no more, because its
+own input slows the row gate.
 
 **The d_cosim library build reported success when Verilator failed.** ngspice's vlnggen script
 names its output after a .v source only, so the .sv sources came out as a bare ".so", and it
