@@ -192,8 +192,10 @@ cover is on the open list in signoff/pending.
        reran a whole macro run.
      - serious
      - Macro decks cap the step at 10 ns. ngspice's own cut of the
-       truncation tolerance to 1 for circuits with XSPICE devices is undone
-       with xtrtol=7, which halves a macro run's time points. The rbl
+       truncation tolerance to 1 for circuits with XSPICE devices is eased
+       with xtrtol=3, which saves about a third of a macro run's time
+       points; at 7 the integrator stepped across a sense edge and a latch
+       at ff, -40 C resolved the wrong way (doc/design_notes.md). The rbl
        benches stop after the first read, which is all they measure. The
        predecoder fault now aims at a short decoder bench that checks every
        wordline one-hot at every corner.

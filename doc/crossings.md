@@ -4,7 +4,7 @@ The sign-off's corners pair each process corner with one end of the supply and, 
 
 The fast-mode benches (access, rbl_fast, reset_write) run from the corner's vdd and the low-voltage ones (rbl_lv, mode_change) from its vdd_lv. The cell and latch benches run at both. The passives corners leave the bitcell out, because it holds no resistor or capacitor, so its figures there are those of the plain device corner.
 
-Every figure of the column benches comes from the extracted column with the schematic periphery, and those of hold_snm and write_margin from the schematic cell, each line from one run without mismatch, in `make crossings` (dingo/crossings.py) of 2026-12-25, which took 23.6 CPU-minutes. Each line is `signoff sim benches/crossings.toml` with the options in its Run column and `--samples 0`. The limits are those of the sign-off's rows on the same figure. Sigma and stretch rows are left out, because one sample cannot be held to them. This file is written by the make target.
+Every figure of the column benches comes from the extracted column with the schematic periphery, and those of hold_snm and write_margin from the schematic cell, each line from one run without mismatch, in `make crossings` (dingo/crossings.py) of 2026-12-26, which took 23.1 CPU-minutes. Each line is `signoff sim benches/crossings.toml` with the options in its Run column and `--samples 0`. The limits are those of the sign-off's rows on the same figure. Sigma and stretch rows are left out, because one sample cannot be held to them. This file is written by the make target.
 
 ## Corners
 
@@ -29,21 +29,21 @@ Every figure of the column benches comes from the extracted column with the sche
 | Slow and cold | ss_cold | 1.62 V | offset | offset_mv = -1.4335, kick_mv = 194.64 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold` |
 | Slow and cold | ss_cold | 1.4 V | offset | offset_mv = -2.0314, kick_mv = 147.47 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_cold --at vdd=1.4` |
 | Slow and cold | ss_cold | 1.62 V | access | access_ns = 3.7571 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold` |
-| Slow and cold | ss_cold | 1.62 V | rbl_fast | signal_one_mv = 490.1, signal_zero_mv = 1133.4, signal_mv = 490.1, kick_mv = 332.48 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold` |
+| Slow and cold | ss_cold | 1.62 V | rbl_fast | signal_one_mv = 499.17, signal_zero_mv = 1131.3, signal_mv = 499.17, kick_mv = 341.68 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold` |
 | Slow and cold | ss_cold | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ss_cold` |
-| Slow and cold | ss_cold | 1.4 V | rbl_lv | signal_one_mv = 375.96, signal_zero_mv = 983.46, signal_mv = 375.96, kick_mv = 213.59 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold` |
-| Slow and cold | ss_cold | 1.4 V | mode_change | errors = 0, tap_error_ns = 3.3661e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_cold` |
+| Slow and cold | ss_cold | 1.4 V | rbl_lv | signal_one_mv = 431.53, signal_zero_mv = 978.44, signal_mv = 431.53, kick_mv = 264.22 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold` |
+| Slow and cold | ss_cold | 1.4 V | mode_change | errors = 0, tap_error_ns = 3.6647e-06 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_cold` |
 | Fast and hot at low supply | ff_hot | 1.62 V | hold_snm | snm_state0_mv = 612.82, snm_state1_mv = 612.82 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.4 V | hold_snm | snm_state0_mv = 553.67, snm_state1_mv = 553.67 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner ff_hot --at vdd=1.4` |
 | Fast and hot at low supply | ff_hot | 1.62 V | write_margin | margin_write0_mv = 522.8, margin_write1_mv = 519.62 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.4 V | write_margin | margin_write0_mv = 406.38, margin_write1_mv = 403.55 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner ff_hot --at vdd=1.4` |
 | Fast and hot at low supply | ff_hot | 1.62 V | offset | offset_mv = -2.5365, kick_mv = 243.85 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.4 V | offset | offset_mv = -3.5053, kick_mv = 197.14 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_hot --at vdd=1.4` |
-| Fast and hot at low supply | ff_hot | 1.62 V | access | access_ns = 3.1006 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.62 V | rbl_fast | signal_one_mv = 470.33, signal_zero_mv = 1122.3, signal_mv = 470.33, kick_mv = 357.86 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.62 V | access | access_ns = 3.1007 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.62 V | rbl_fast | signal_one_mv = 486.59, signal_zero_mv = 1121.6, signal_mv = 486.59, kick_mv = 373.84 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_hot` |
 | Fast and hot at low supply | ff_hot | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.4 V | rbl_lv | signal_one_mv = 397.11, signal_zero_mv = 980.11, signal_mv = 397.11, kick_mv = 284.06 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_hot` |
-| Fast and hot at low supply | ff_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 0.00013966 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.4 V | rbl_lv | signal_one_mv = 431.11, signal_zero_mv = 978.22, signal_mv = 431.11, kick_mv = 315.3 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_hot` |
+| Fast and hot at low supply | ff_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 9.7039e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_hot` |
 | Fast and hot at low supply | fs_hot | 1.62 V | hold_snm | snm_state0_mv = 626.52, snm_state1_mv = 626.52 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.4 V | hold_snm | snm_state0_mv = 555.04, snm_state1_mv = 555.04 | hold_snm_state0_mean: at least 180 mV<br>hold_snm_state1_mean: at least 180 mV | pass | `hold_snm --corner fs_hot --at vdd=1.4` |
 | Fast and hot at low supply | fs_hot | 1.62 V | write_margin | margin_write0_mv = 438.09, margin_write1_mv = 438.75 | write_margin_write0_mean: at least 200 mV<br>write_margin_write1_mean: at least 200 mV | pass | `write_margin --corner fs_hot` |
@@ -51,29 +51,29 @@ Every figure of the column benches comes from the extracted column with the sche
 | Fast and hot at low supply | fs_hot | 1.62 V | offset | offset_mv = -5.481, kick_mv = 216.81 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.4 V | offset | offset_mv = -6.1367, kick_mv = 172.37 | offset_mean: -60 to 60 mV | pass | `offset --corner fs_hot --at vdd=1.4` |
 | Fast and hot at low supply | fs_hot | 1.62 V | access | access_ns = 3.2197 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.62 V | rbl_fast | signal_one_mv = 493.7, signal_zero_mv = 782.61, signal_mv = 493.7, kick_mv = 354.71 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.62 V | rbl_fast | signal_one_mv = 495.55, signal_zero_mv = 775.14, signal_mv = 495.55, kick_mv = 357.02 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot` |
 | Fast and hot at low supply | fs_hot | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.4 V | rbl_lv | signal_one_mv = 398.43, signal_zero_mv = 758.05, signal_mv = 398.43, kick_mv = 236.08 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot` |
-| Fast and hot at low supply | fs_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 7.6218e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.4 V | rbl_lv | signal_one_mv = 434.13, signal_zero_mv = 877.89, signal_mv = 434.13, kick_mv = 283.24 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot` |
+| Fast and hot at low supply | fs_hot | 1.4 V | mode_change | errors = 0, tap_error_ns = 0.0067712 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner fs_hot` |
 | Passives against transistors | ff_passives_high | 1.98 V | offset | offset_mv = -0.667, kick_mv = 322.83 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_passives_high` |
 | Passives against transistors | ff_passives_high | 1.6 V | offset | offset_mv = -2.28, kick_mv = 237.69 | offset_mean: -60 to 60 mV | pass | `offset --corner ff_passives_high --at vdd=1.6` |
-| Passives against transistors | ff_passives_high | 1.98 V | access | access_ns = 2.9966 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.98 V | rbl_fast | signal_one_mv = 528.55, signal_zero_mv = 1394.4, signal_mv = 528.55, kick_mv = 426.28 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.98 V | access | access_ns = 2.9971 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.98 V | rbl_fast | signal_one_mv = 554.92, signal_zero_mv = 1393.1, signal_mv = 554.92, kick_mv = 452.21 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ff_passives_high` |
 | Passives against transistors | ff_passives_high | 1.98 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.6 V | rbl_lv | signal_one_mv = 440.75, signal_zero_mv = 1123.1, signal_mv = 440.75, kick_mv = 330.16 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_passives_high` |
-| Passives against transistors | ff_passives_high | 1.6 V | mode_change | errors = 0, tap_error_ns = 0.00018066 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.6 V | rbl_lv | signal_one_mv = 478.08, signal_zero_mv = 1121.9, signal_mv = 478.08, kick_mv = 365.67 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ff_passives_high` |
+| Passives against transistors | ff_passives_high | 1.6 V | mode_change | errors = 0, tap_error_ns = 0.00087461 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ff_passives_high` |
 | Passives against transistors | ss_passives_low | 1.62 V | offset | offset_mv = -1.4335, kick_mv = 194.64 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low` |
 | Passives against transistors | ss_passives_low | 1.4 V | offset | offset_mv = -2.0316, kick_mv = 147.47 | offset_mean: -60 to 60 mV | pass | `offset --corner ss_passives_low --at vdd=1.4` |
 | Passives against transistors | ss_passives_low | 1.62 V | access | access_ns = 3.757 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.62 V | rbl_fast | signal_one_mv = 490.06, signal_zero_mv = 1133.4, signal_mv = 490.06, kick_mv = 332.48 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.62 V | rbl_fast | signal_one_mv = 499.14, signal_zero_mv = 1131.4, signal_mv = 499.14, kick_mv = 341.68 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_passives_low` |
 | Passives against transistors | ss_passives_low | 1.62 V | reset_write | errors = 0 | reset_write_errors: at most 0 errors | pass | `reset_write --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.4 V | rbl_lv | signal_one_mv = 375.92, signal_zero_mv = 983.49, signal_mv = 375.92, kick_mv = 213.59 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_passives_low` |
-| Passives against transistors | ss_passives_low | 1.4 V | mode_change | errors = 0, tap_error_ns = 3.4221e-05 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.4 V | rbl_lv | signal_one_mv = 431.49, signal_zero_mv = 978.47, signal_mv = 431.49, kick_mv = 264.22 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_passives_low` |
+| Passives against transistors | ss_passives_low | 1.4 V | mode_change | errors = 0, tap_error_ns = 3.6235e-06 | mode_change_errors: at most 0 errors<br>mode_change_tap: at most 0.1 ns | pass | `mode_change --corner ss_passives_low` |
 | Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | access | access_ns = 3.876 | access_time: at most 4.0 ns<br>access_time_bias_low: at most 4.0 ns | pass | `access --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | rbl_fast | signal_one_mv = 497.52, signal_zero_mv = 1132.5, signal_mv = 497.52, kick_mv = 339.85 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.4 V | rbl_lv | signal_one_mv = 429.37, signal_zero_mv = 979.1, signal_mv = 429.37, kick_mv = 263.87 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold_bias_low` |
-| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.62 V | rbl_fast | signal_one_mv = 487.88, signal_zero_mv = 593.59, signal_mv = 487.88, kick_mv = 349.08 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot_bias_high` |
-| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.4 V | rbl_lv | signal_one_mv = 391.22, signal_zero_mv = 659.7, signal_mv = 391.22, kick_mv = 237.84 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot_bias_high` |
+| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.62 V | rbl_fast | signal_one_mv = 496.92, signal_zero_mv = 1132.6, signal_mv = 496.92, kick_mv = 339.47 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner ss_cold_bias_low` |
+| Delay-line bias, tap 1 and tap 2 | ss_cold_bias_low | 1.4 V | rbl_lv | signal_one_mv = 431.13, signal_zero_mv = 978.54, signal_mv = 431.13, kick_mv = 266.71 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner ss_cold_bias_low` |
+| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.62 V | rbl_fast | signal_one_mv = 498.82, signal_zero_mv = 580.72, signal_mv = 498.82, kick_mv = 360.48 | rbl_one_fast: at least 100 mV<br>rbl_one_fast_bias_low: at least 100 mV<br>rbl_zero_fast: at least 100 mV<br>rbl_zero_fast_bias_high: at least 100 mV<br>rbl_signal_fast: at least 100 mV | pass | `rbl_fast --corner fs_hot_bias_high` |
+| Delay-line bias, tap 1 and tap 2 | fs_hot_bias_high | 1.4 V | rbl_lv | signal_one_mv = 434.39, signal_zero_mv = 799.24, signal_mv = 434.39, kick_mv = 284.25 | rbl_one_lv: at least 100 mV<br>rbl_one_lv_bias_low: at least 100 mV<br>rbl_zero_lv: at least 100 mV<br>rbl_zero_lv_bias_high: at least 100 mV<br>rbl_signal_lv: at least 100 mV | pass | `rbl_lv --corner fs_hot_bias_high` |
 
 ## Misses
 

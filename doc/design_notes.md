@@ -268,10 +268,26 @@ compared with the same deck before the change. The macro runs gave 0 errors in e
 every macro run says "Reducing trtol to 1 for xspice 'A' devices". The sequencer's d_cosim and
 its bridges are such devices, so every transistor of the macro was stepped to a truncation
 tolerance seven times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
-The control variable xtrtol restores 7 (signoff's `[spice] init` sets it for every run of
-signoff/dingo_bank.toml), which halved the time points and iterations of a short macro run (1,629
-to 756 points, 5,969 to 3,244 iterations over the first 230 ns). The figures above moved by at
+The control variable xtrtol restored 7 (signoff's `[spice] init` sets it for every run of
+signoff/dingo_bank.toml; it is now 3, see the next note), which halved the time points and
+iterations of a short macro run (1,629 to 756 points, 5,969 to 3,244 iterations over the first 230 ns). The figures above moved by at
 most 0.4%.
+
+**At xtrtol=7 a macro run read a 1 as a 0 at ff, -40 C.** The clean-clone CI run of commit
+9f3f80a, after the read wordline driver grew, gave 8 errors in macro_fast at ff, -40 C: address 2
+read back with every even bit 0. A probe deck of the first 440 ns of that run, which saves the
+latch nodes of column 0, showed rbl at 1.833 V against 1.342 V on vref_local at sense enable, yet
+out_ref fell and out_rbl stayed high. Its raw time points were 432.75, 432.99 and 433.16 ns: the
+integrator took steps of 0.24 and 0.17 ns across the whole sense edge and the latch's
+regeneration, where the tolerance of 7 let the local truncation error through, and the latch
+settled the wrong way. The same deck with xtrtol at 4, 3, 2 and 1 read the 1 right (at 3 the steps
+through the edge were 36 to 88 ps) and took 1,808, 1,875, 2,220 and 2,873 time points against 1,491
+at 7 over the 440 ns, at about the same CPU time up to xtrtol=3 (`signoff sim` of the probe at ff,
+-40 C, five runs side by side). xtrtol is now 3 in signoff/dingo_bank.toml and
+benches/crossings.toml; the whole macro_fast run at ff, -40 C then gave 0 errors in 636 s of CPU
+(`signoff sim signoff/dingo_bank.toml macro_fast --corner ff --at temp=-40`).
+Only decks that hold the sequencer's d_cosim see the setting: the macro runs and the decoder
+bench.
 
 **The extracted column costs half as much again per iteration.** Magic gives each column 788
 capacitors, 589 of them between signal nets and 376 under 0.05 fF, so 16 columns add about
