@@ -78,7 +78,8 @@ cover is on the open list in signoff/pending.
    * - R7
      - Eight parallel macro runs at 2.5 GB each overrun the memory.
      - serious
-     - CI runs ``signoff run -j 6``.
+     - CI runs ``signoff run`` with one job a core, no more than the memory
+       holds at 3.2 GB a job (7 jobs on the 8-CPU, 23 GiB machine).
      - Peak memory of each macro bench, in doc/design_notes.md.
    * - R8
      - precharge_n returned before rwl fell, so precharge fought every read
@@ -192,17 +193,17 @@ cover is on the open list in signoff/pending.
        reran a whole macro run.
      - serious
      - Macro decks cap the step at 10 ns. ngspice's own cut of the
-       truncation tolerance to 1 for circuits with XSPICE devices is eased
+       truncation tolerance to 1 (in every run of this XSPICE build) is eased
        with xtrtol=3, which saves about a third of a macro run's time
        points; at 7 the integrator stepped across a sense edge and a latch
        at ff, -40 C resolved the wrong way (doc/design_notes.md). The rbl
        benches stop after the first read, which is all they measure. The
        predecoder fault now aims at a short decoder bench that checks every
        wordline one-hot at every corner.
-     - ``.ci/run`` on a clean clone of commit 6dad3bd: 35.9 minutes and 212
+     - ``.ci/run`` on a clean clone of commit 3651363: 39.5 minutes and 272
        CPU-minutes on 8 cores, with the compared runs in doc/design_notes.md;
        the decoder bench and row decoder_onehot_errors, which catches the
-       fault in 36 s.
+       fault in 30 s.
    * - C4
      - Access was 3.56 ns at ss, -40 C, 1.62 V on the schematic, 0.44 ns
        inside the limit before extraction and before per-output sequencer

@@ -60,8 +60,8 @@ applies.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 6dad3bd (2026-12-25), which ran
-`signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 6`
+Figures from one `.ci/run` on a clean clone of commit 3651363 (2026-12-26), which ran
+`signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 7`
 (SIGNOFF OPEN, every open item on signoff/pending). Every bench that holds a column simulated the
 extracted drawn column, with the schematic decoder, delay line, reference and bridge buffers
 around it. The storage-core rows are on the schematic cell, as the specification asks. Worst
@@ -73,18 +73,18 @@ with fixed seeds.
 | macro_typical: march, checkerboard and inverse, fast mode | 0 errors | 0 errors | tt | macro, extracted columns |
 | macro_fast: the same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
 | macro_lv: the same, low-voltage mode, 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
-| access_time, clock to data out at 1.62 V | at most 4 ns | 3.72 ns | ss, -40 C | extracted column |
+| access_time, clock to data out at 1.62 V | at most 4 ns | 3.76 ns | ss, -40 C | extracted column |
 | offset_sigma, sense latch | at most 8 mV | 5.26 mV | ff, 125 C | extracted column |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.26 mV, missed, listed | ff, 125 C | extracted column |
-| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 479 mV | sf, -40 C | extracted column |
-| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 365 mV | sf, -40 C | extracted column |
+| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 485 mV | sf, 125 C | extracted column |
+| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 418 mV | ff, -40 C | extracted column |
 | hold SNM at 1.4 V, q low, mean / sigma | mean at least 180 mV | 516.1 / 12.2 mV | sf -40 C / sf -40 C | schematic cell |
 | hold SNM at 1.4 V, q high, mean / sigma | mean at least 180 mV | 518.0 / 8.9 mV | sf -40 C / fs 125 C | schematic cell |
 | write margin at 1.4 V, write 0, mean / sigma | mean at least 200 mV | 326.1 / 14.4 mV | fs 125 C / ss 125 C | schematic cell |
 | write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 324.6 / 14.4 mV | fs 125 C / sf 125 C | schematic cell |
 | retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
-| supply_current, read and write at 50 MHz, 1.8 V, 27 C | at most 250 uA | 184.9 uA | tt | macro, extracted columns |
+| supply_current, read and write at 50 MHz, 1.8 V, 27 C | at most 250 uA | 185.5 uA | tt | macro, extracted columns |
 | column_area | reported | 659.7 um2 (6.0 by 109.95 um) | | drawn column |
 | model_access, logic_bench, logic_reset, flow rows | | not built yet, on signoff/pending | | |
 
@@ -93,13 +93,13 @@ The project's own rows, in the same run:
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | offset_mean, kick included | within 60 mV | -6.5 mV | fs, 125 C | extracted column |
-| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 479 / 758 mV | sf -40 C / fs 125 C | extracted column |
-| rbl_one_lv / rbl_zero_lv | at least 100 mV | 365 / 771 mV | sf -40 C / fs 125 C | extracted column |
-| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.84 ns | ss, -40 C | extracted column |
-| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 471 / 385 mV | sf, 125 C | extracted column |
-| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 567 / 664 mV | fs, 125 C | extracted column |
-| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 52 / 42 mV | ff, -40 C | extracted column |
-| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.0002 ns | ss and ff, -40 and 125 C | extracted column |
+| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 485 / 775 mV | sf 125 C / fs 125 C | extracted column |
+| rbl_one_lv / rbl_zero_lv | at least 100 mV | 418 / 878 mV | ff -40 C / fs 125 C | extracted column |
+| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.88 ns | ss, -40 C | extracted column |
+| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 487 / 427 mV | sf, 125 C | extracted column |
+| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 581 / 799 mV | fs, 125 C | extracted column |
+| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 51 / 46 mV | ff -40 C / sf -40 C | extracted column |
+| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.006 ns | ss and ff, -40 and 125 C | extracted column |
 | reset_write_errors | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | decoder_onehot_errors | 0 errors | 0 | all corners, -40 and 125 C | schematic decoder |
 | column_zero_development (signoff/column.toml), rwl to vref - 100 mV | at most 0.4 ns | 0.14 ns | ss | extracted column alone |
@@ -107,7 +107,7 @@ The project's own rows, in the same run:
 Margins, each the worst mean with the worst sigma over corners and temperatures, from the goals
 of the same run. The read margins take the smallest signal of each data value, ibias ends
 included, less the largest mean latch offset and five sigmas of the read path (30 samples at fs,
-125 C: 5.0 and 67.8 mV for a 1 and a 0 in fast mode, 11.8 and 75.1 mV in low-voltage mode) and
+125 C: 3.3 and 67.5 mV for a 1 and a 0 in fast mode, 2.5 and 36.7 mV in low-voltage mode) and
 the latch combined.
 
 | Goal | Bound | Figure |
@@ -115,8 +115,8 @@ the latch combined.
 | Hold SNM, q low / q high, mean minus five sigma | at least 180 mV | 455.4 / 473.6 mV |
 | Write margin, write 0 / write 1, mean minus five sigma | at least 200 mV | 254.3 / 252.5 mV |
 | Retention voltage, q low / q high, mean plus five sigma | 500 mV stretch | 462.2 / 463.3 mV, met |
-| Read margin of a 1 / a 0, fast mode | at least 0 mV | 428.0 / 221.0 mV |
-| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 293.3 / 281.3 mV |
+| Read margin of a 1 / a 0, fast mode | at least 0 mV | 447.0 / 235.8 mV |
+| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 382.2 / 607.4 mV |
 
 The planted faults are caught in the same run: predecoder_alias by decoder_onehot_errors (32
 wrong wordline levels at every corner), and data_via_dropped, a via dropped in the drawn write

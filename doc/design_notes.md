@@ -264,10 +264,10 @@ compared with the same deck before the change. The macro runs gave 0 errors in e
 | The same, and a 0.5 ns step cap | rbl_lv, schematic | 26.7 s, signal 463.35 mV | 7.7 s, 463.40 mV |
 | Predecoder fault on the decoder bench | decoder, schematic | one macro run of about 9 CPU-minutes a corner | 14 s a run, 32 errors at tt |
 
-**ngspice tightens the step control of any circuit that holds an XSPICE device.** The run log of
-every macro run says "Reducing trtol to 1 for xspice 'A' devices". The sequencer's d_cosim and
-its bridges are such devices, so every transistor of the macro was stepped to a truncation
-tolerance seven times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
+**ngspice tightens the step control of every run.** The run log of every macro run says
+"Reducing trtol to 1 for xspice 'A' devices", and so does that of rbl_lv, which holds no XSPICE
+device: this ngspice, built with XSPICE, steps every circuit to a truncation tolerance seven
+times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
 The control variable xtrtol restored 7 (signoff's `[spice] init` sets it for every run of
 signoff/dingo_bank.toml; it is now 3, see the next note), which halved the time points and
 iterations of a short macro run (1,629 to 756 points, 5,969 to 3,244 iterations over the first 230 ns). The figures above moved by at
@@ -286,8 +286,11 @@ at 7 over the 440 ns, at about the same CPU time up to xtrtol=3 (`signoff sim` o
 -40 C, five runs side by side). xtrtol is now 3 in signoff/dingo_bank.toml and
 benches/crossings.toml; the whole macro_fast run at ff, -40 C then gave 0 errors in 636 s of CPU
 (`signoff sim signoff/dingo_bank.toml macro_fast --corner ff --at temp=-40`).
-Only decks that hold the sequencer's d_cosim see the setting: the macro runs and the decoder
-bench.
+Every deck sees the setting, not only those that hold the sequencer's d_cosim. rbl_lv at ss,
+-40 C, 1.4 V (the ss_cold crossing, one run each) gives a 1 signal of 375.96 mV at 7, 431.53 mV at
+3 and 432.09 mV with no setting, which is trtol 1: the rbl figures of the runs at 7 (the CI of
+commit 6dad3bd among them) were up to 13% low, and at 3 they are within 0.2% of the tight
+setting.
 
 **The extracted column costs half as much again per iteration.** Magic gives each column 788
 capacitors, 589 of them between signal nets and 376 under 0.05 fF, so 16 columns add about
@@ -297,15 +300,19 @@ truncation check 5.2 s against 1.0 s. The extraction is signoff's own and is kep
 pays for it.
 
 **A macro run now needs 2.64 GB.** The drawn latch is fingered, so the extracted column holds
-175 transistors against the schematic's 163, and the capacitors add the rest. Six runs in
-parallel take about 16 GB of the machine's 23 GiB.
+175 transistors against the schematic's 163, and the capacitors add the rest. Seven runs in
+parallel take about 18.5 GB of the machine's 23 GiB; the Makefile runs one job a core, no more
+than the memory holds at 3.2 GB a job.
 
-**The whole CI with the drawn column takes 36 minutes.** `.ci/run` on a clean clone of commit
-6dad3bd, beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed
-"CI time: 2156 s" (35.9 min) and used 212 CPU-minutes (12,432 s user and 297 s system under
-`/usr/bin/time -v`); its largest process took 2,638,536 KiB. Of that, `signoff run
-signoff/column.toml` took about 10 s, the spec rows of signoff/dingo_bank.toml 2,100 s and the
-planted predecoder fault 36 s. An earlier clean-clone run of commit d365a27 took 34.0 min and
-200 CPU-minutes and stopped on three low-voltage rows that did not name the supply they run
-from. A 2-core runner would need about 106 minutes at the same CPU time, which leaves no room in
-a 120-minute CI run for the model, logic and flow still to come.
+**The whole CI with the drawn column takes 40 minutes.** `.ci/run` on a clean clone of commit
+3651363, beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed
+"CI time: 2372 s" (39.5 min) and used 272 CPU-minutes (15,959 s user and 336 s system under
+`/usr/bin/time -v`); its largest process took 2,638,728 KiB. Of that, `signoff run
+signoff/column.toml` took about 10 s, the spec rows of signoff/dingo_bank.toml 2,321 s with 7
+jobs and the planted predecoder fault 30 s. Earlier clean-clone runs: commit 6dad3bd took 35.9
+min and 212 CPU-minutes with 6 jobs at xtrtol=7, and commit 9f3f80a stopped after 2,560 s and
+241 CPU-minutes on the wrong read at ff, -40 C above; commit d365a27 took 34.0 min and stopped
+on three low-voltage rows that did not name the supply they run from. On the same circuits the run
+at xtrtol=3 took about an eighth more CPU than that at 7. A 2-core runner would need about 136 minutes at the
+same CPU time, over a 120-minute CI run, so the model, logic and flow still to come must be
+paid for by shorter macro runs.
