@@ -270,7 +270,8 @@ device: this ngspice, built with XSPICE, steps every circuit to a truncation tol
 times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
 The control variable xtrtol restored 7 (signoff's `[spice] init` sets it for every run of
 signoff/dingo_bank.toml; it is now 3, see the next note), which halved the time points and
-iterations of a short macro run (1,629 to 756 points, 5,969 to 3,244 iterations over the first 230 ns). The figures above moved by at
+iterations of a short macro run (1,629 to 756 points, 5,969 to 3,244 iterations over the first
+230 ns). The figures above moved by at
 most 0.4%.
 
 **At xtrtol=7 a macro run read a 1 as a 0 at ff, -40 C.** The clean-clone CI run of commit
@@ -288,9 +289,9 @@ benches/crossings.toml; the whole macro_fast run at ff, -40 C then gave 0 errors
 (`signoff sim signoff/dingo_bank.toml macro_fast --corner ff --at temp=-40`).
 Every deck sees the setting, not only those that hold the sequencer's d_cosim. rbl_lv at ss,
 -40 C, 1.4 V (the ss_cold crossing, one run each) gives a 1 signal of 375.96 mV at 7, 431.53 mV at
-3 and 432.09 mV with no setting, which is trtol 1: the rbl figures of the runs at 7 (the CI of
-commit 6dad3bd among them) were up to 13% low, and at 3 they are within 0.2% of the tight
-setting.
+3 and 432.09 mV with no setting, which is trtol 1. That figure was 13% low at 7, the setting of
+the CI run of commit 6dad3bd, and is within 0.2% at 3; the other rbl figures were not compared
+case by case.
 
 **The extracted column costs half as much again per iteration.** Magic gives each column 788
 capacitors, 589 of them between signal nets and 376 under 0.05 fF, so 16 columns add about
@@ -312,7 +313,7 @@ signoff/column.toml` took about 10 s, the spec rows of signoff/dingo_bank.toml 2
 jobs and the planted predecoder fault 30 s. Earlier clean-clone runs: commit 6dad3bd took 35.9
 min and 212 CPU-minutes with 6 jobs at xtrtol=7, and commit 9f3f80a stopped after 2,560 s and
 241 CPU-minutes on the wrong read at ff, -40 C above; commit d365a27 took 34.0 min and stopped
-on three low-voltage rows that did not name the supply they run from. On the same circuits the run
-at xtrtol=3 took about an eighth more CPU than that at 7. A 2-core runner would need about 136 minutes at the
-same CPU time, over a 120-minute CI run, so the model, logic and flow still to come must be
+on three low-voltage rows that did not name the supply they run from. On the same circuits the
+run at xtrtol=3 took about an eighth more CPU than that at 7. A 2-core runner would need about
+136 minutes at the same CPU time, over a 120-minute CI run, so the model, logic and flow still to come must be
 paid for by shorter macro runs.
