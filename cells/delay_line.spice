@@ -27,15 +27,15 @@ XBYPASS vss ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd
 * tap 1, fast mode
 * The gate capacitors set the taps. Measured from start to sense_enable on the read-path rig
 * with the extracted column, tap 1 is 1.71 ns at ss, -40 C, 1.62 V and 1.20 ns at fs, 125 C,
-* 1.62 V. A 0 reaches vref - 100 mV 1.13 ns and 1.01 ns after start at those corners. The tap
+* 1.62 V. A 0 reaches vref - 100 mV 1.14 ns and 1.01 ns after start at those corners. The tap
 * shortens when hot, because the restoring inverter trips higher on the ramp, while the read
 * path does not, so fs at 125 C sets the read margin of a 0 and ss at -40 C the access time.
 xstage1 start tap1 slow1 ibias vdd vss delay_line_stage
 XCAP1 vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.475 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * tap 2, low-voltage mode
-* 3.13 ns at ss, -40 C, 1.4 V and 1.77 ns at fs, 125 C, 1.4 V on the same rig. A 0 reaches
-* vref - 100 mV 1.90 ns and 1.46 ns after start there. The tap is kept short because droop grows
+* 3.16 ns at ss, -40 C, 1.4 V and 1.79 ns at fs, 125 C, 1.4 V on the same rig. A 0 reaches
+* vref - 100 mV 1.84 ns and 1.38 ns after start there. The tap is kept short because droop grows
 * with it.
 xstage2 tap1 tap2 slow2 ibias vdd vss delay_line_stage
 XCAP2 vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1

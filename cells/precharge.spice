@@ -3,7 +3,7 @@
 
 * Restores rbl from 0 V within the 10 ns low phase of a fast-mode cycle. The marches read a 1
 * right after a 0 in every column at every corner. No keeper, because a stored 1 still stands
-* at least 364 mV above vref at sense enable with 15 leaking cells (rbl_lv at sf, -40 C, and
-* 385 mV at sf, 125 C with 9 uA of bias, extracted column).
+* at least 418 mV above vref at sense enable with 15 leaking cells (rbl_lv at ff, -40 C, and
+* 427 mV at sf, 125 C with 9 uA of bias, extracted column).
 XPRE rbl precharge_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 .ends precharge

@@ -193,7 +193,7 @@ cover is on the open list in signoff/pending.
        reran a whole macro run.
      - serious
      - Macro decks cap the step at 10 ns. ngspice's own cut of the
-       truncation tolerance to 1 (in every run of this XSPICE build) is eased
+       truncation tolerance to 1 in decks with XSPICE devices is eased
        with xtrtol=3, which saves about a third of a macro run's time
        points; at 7 the integrator stepped across a sense edge and a latch
        at ff, -40 C resolved the wrong way (doc/design_notes.md). The rbl

@@ -264,10 +264,13 @@ compared with the same deck before the change. The macro runs gave 0 errors in e
 | The same, and a 0.5 ns step cap | rbl_lv, schematic | 26.7 s, signal 463.35 mV | 7.7 s, 463.40 mV |
 | Predecoder fault on the decoder bench | decoder, schematic | one macro run of about 9 CPU-minutes a corner | 14 s a run, 32 errors at tt |
 
-**ngspice tightens the step control of every run.** The run log of every macro run says
-"Reducing trtol to 1 for xspice 'A' devices", and so does that of rbl_lv, which holds no XSPICE
-device: this ngspice, built with XSPICE, steps every circuit to a truncation tolerance seven
-times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
+**ngspice tightens the step control of any circuit that holds an XSPICE device.** The run log of
+every macro run says "Reducing trtol to 1 for xspice 'A' devices". The sequencer's d_cosim and
+its bridges are such devices, so every transistor of the macro was stepped to a truncation
+tolerance seven times tighter than SPICE's default of 7, and `.option trtol` is overridden by it.
+The read-path rig of the column benches (access, rbl_fast, rbl_lv, mode_change, reset_write)
+and the decoder bench hold the same periphery with its d_cosim, so the same holds for them; the
+cell benches and the offset bench hold no XSPICE device.
 The control variable xtrtol restored 7 (signoff's `[spice] init` sets it for every run of
 signoff/dingo_bank.toml; it is now 3, see the next note), which halved the time points and
 iterations of a short macro run (1,629 to 756 points, 5,969 to 3,244 iterations over the first
@@ -287,8 +290,8 @@ at 7 over the 440 ns, at about the same CPU time up to xtrtol=3 (`signoff sim` o
 -40 C, five runs side by side). xtrtol is now 3 in signoff/dingo_bank.toml and
 benches/crossings.toml; the whole macro_fast run at ff, -40 C then gave 0 errors in 636 s of CPU
 (`signoff sim signoff/dingo_bank.toml macro_fast --corner ff --at temp=-40`).
-Every deck sees the setting, not only those that hold the sequencer's d_cosim. rbl_lv at ss,
--40 C, 1.4 V (the ss_cold crossing, one run each) gives a 1 signal of 375.96 mV at 7, 431.53 mV at
+The setting also reaches the column benches, whose read-path rig holds the same d_cosim. rbl_lv
+at ss, -40 C, 1.4 V (the ss_cold crossing, one run each) gives a 1 signal of 375.96 mV at 7, 431.53 mV at
 3 and 432.09 mV with no setting, which is trtol 1. That figure was 13% low at 7, the setting of
 the CI run of commit 6dad3bd, and is within 0.2% at 3; the other rbl figures were not compared
 case by case.
