@@ -146,7 +146,7 @@ make test
 Two longer sweeps run by hand and write their results, misses included, into doc/:
 `make cell-sizing` sweeps the bitcell against cell ratio and pull-up ratio (doc/cell_sizing.md,
 about 2 CPU-minutes), and `make crossings` runs each block's shortest bench at the crossings of
-the specification's ranges and at both ends of the ibias range (doc/crossings.md, about 24
+the specification's ranges and at both ends of the ibias range (doc/crossings.md, about 23
 CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws doc/column_layout.png from the GDS.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
