@@ -1,4 +1,5 @@
 * Macro periphery: sequencer, row decoder, delay line and reference
+.include sequencer_timing.spice
 .include row_decoder.spice
 .include delay_line.spice
 .include reference.spice
@@ -13,7 +14,7 @@ XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 .ends periphery_buffer
 
 * The deck passes its own supply, {vdd} or {vdd_lv}. It sets the bridge levels and picks the
-* sequencer delay of the mode, since fast mode never runs below 1.62 V and low-voltage mode
+* sequencer delays of the mode, since fast mode never runs below 1.62 V and low-voltage mode
 * never above 1.6 V.
 .subckt periphery clk reset_n enable write address0 address1 address2 address3
 + data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15
@@ -24,21 +25,115 @@ XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 + data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15
 + vdd vss params: supply=0
 
-* Sequencer clock to output, from the ss Liberty tables of sky130_fd_sc_hd at the mode's
-* supply, with 0.1 ns on the clock pin:
-*   clkbuf_16 clock root into 23 clock pins and wire (65 fF), dfxtp_1 into buf_4 and wire (6 fF),
-*   buf_4 into the wire to the buffers below (20 fF)
-*   fast mode, ss_n40C_1v60: 0.313 + 0.772 + 0.282 = 1.368 ns, output slew 0.140 ns
-*     (ss_100C_1v60 gives 1.236 ns)
-*   low-voltage mode, ss_n40C_1v40: 0.482 + 1.432 + 0.479 = 2.393 ns, output slew 0.247 ns
-*     (ss_100C_1v40 gives 1.758 ns)
-* The phase outputs leave through the clock gate (clkbuf_16, and2_1, buf_4: 1.029 and 1.744 ns)
-* ahead of the flops, but d_cosim has one delay, so every output takes the flop path above.
-* The output ramps are the slews over 20-80 %, stretched to full swing, and half of each ramp
-* is taken off the d_cosim delay.
+* Each sequencer output takes its own clock-to-output delay from the routed sequencer
+* (sequencer_timing.spice, written by the flow with each output's load). The fast set serves the
+* ff corner, whose thin oxide is the only one thinner than typical (4.148 nm), and the slow set
+* every other corner. The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V,
+* 0.247 ns at 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off
+* the delay.
 .param lv_run = {supply < 1.61 ? 1 : 0}
+.param fast_logic = {sw_tox_lv_corner < 4.1e-9 ? 1 : 0}
 .param output_ramp = {lv_run ? 0.412n : 0.233n}
-.param sequencer_delay = {lv_run ? 2.187n : 1.251n}
+.param delay_precharge_n_rise = {(lv_run ? (fast_logic ? delay_lv_ff_precharge_n_rise : delay_lv_ss_precharge_n_rise)
++ : (fast_logic ? delay_fast_ff_precharge_n_rise : delay_fast_ss_precharge_n_rise)) - output_ramp / 2}
+.param delay_precharge_n_fall = {(lv_run ? (fast_logic ? delay_lv_ff_precharge_n_fall : delay_lv_ss_precharge_n_fall)
++ : (fast_logic ? delay_fast_ff_precharge_n_fall : delay_fast_ss_precharge_n_fall)) - output_ramp / 2}
+.param delay_read_enable_rise = {(lv_run ? (fast_logic ? delay_lv_ff_read_enable_rise : delay_lv_ss_read_enable_rise)
++ : (fast_logic ? delay_fast_ff_read_enable_rise : delay_fast_ss_read_enable_rise)) - output_ramp / 2}
+.param delay_read_enable_fall = {(lv_run ? (fast_logic ? delay_lv_ff_read_enable_fall : delay_lv_ss_read_enable_fall)
++ : (fast_logic ? delay_fast_ff_read_enable_fall : delay_fast_ss_read_enable_fall)) - output_ramp / 2}
+.param delay_write_enable_rise = {(lv_run ? (fast_logic ? delay_lv_ff_write_enable_rise : delay_lv_ss_write_enable_rise)
++ : (fast_logic ? delay_fast_ff_write_enable_rise : delay_fast_ss_write_enable_rise)) - output_ramp / 2}
+.param delay_write_enable_fall = {(lv_run ? (fast_logic ? delay_lv_ff_write_enable_fall : delay_lv_ss_write_enable_fall)
++ : (fast_logic ? delay_fast_ff_write_enable_fall : delay_fast_ss_write_enable_fall)) - output_ramp / 2}
+.param delay_sense_start_rise = {(lv_run ? (fast_logic ? delay_lv_ff_sense_start_rise : delay_lv_ss_sense_start_rise)
++ : (fast_logic ? delay_fast_ff_sense_start_rise : delay_fast_ss_sense_start_rise)) - output_ramp / 2}
+.param delay_sense_start_fall = {(lv_run ? (fast_logic ? delay_lv_ff_sense_start_fall : delay_lv_ss_sense_start_fall)
++ : (fast_logic ? delay_fast_ff_sense_start_fall : delay_fast_ss_sense_start_fall)) - output_ramp / 2}
+.param delay_mode_q_rise = {(lv_run ? (fast_logic ? delay_lv_ff_mode_q_rise : delay_lv_ss_mode_q_rise)
++ : (fast_logic ? delay_fast_ff_mode_q_rise : delay_fast_ss_mode_q_rise)) - output_ramp / 2}
+.param delay_mode_q_fall = {(lv_run ? (fast_logic ? delay_lv_ff_mode_q_fall : delay_lv_ss_mode_q_fall)
++ : (fast_logic ? delay_fast_ff_mode_q_fall : delay_fast_ss_mode_q_fall)) - output_ramp / 2}
+.param delay_address_q0_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q0_rise : delay_lv_ss_address_q0_rise)
++ : (fast_logic ? delay_fast_ff_address_q0_rise : delay_fast_ss_address_q0_rise)) - output_ramp / 2}
+.param delay_address_q0_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q0_fall : delay_lv_ss_address_q0_fall)
++ : (fast_logic ? delay_fast_ff_address_q0_fall : delay_fast_ss_address_q0_fall)) - output_ramp / 2}
+.param delay_address_q1_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q1_rise : delay_lv_ss_address_q1_rise)
++ : (fast_logic ? delay_fast_ff_address_q1_rise : delay_fast_ss_address_q1_rise)) - output_ramp / 2}
+.param delay_address_q1_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q1_fall : delay_lv_ss_address_q1_fall)
++ : (fast_logic ? delay_fast_ff_address_q1_fall : delay_fast_ss_address_q1_fall)) - output_ramp / 2}
+.param delay_address_q2_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q2_rise : delay_lv_ss_address_q2_rise)
++ : (fast_logic ? delay_fast_ff_address_q2_rise : delay_fast_ss_address_q2_rise)) - output_ramp / 2}
+.param delay_address_q2_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q2_fall : delay_lv_ss_address_q2_fall)
++ : (fast_logic ? delay_fast_ff_address_q2_fall : delay_fast_ss_address_q2_fall)) - output_ramp / 2}
+.param delay_address_q3_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q3_rise : delay_lv_ss_address_q3_rise)
++ : (fast_logic ? delay_fast_ff_address_q3_rise : delay_fast_ss_address_q3_rise)) - output_ramp / 2}
+.param delay_address_q3_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q3_fall : delay_lv_ss_address_q3_fall)
++ : (fast_logic ? delay_fast_ff_address_q3_fall : delay_fast_ss_address_q3_fall)) - output_ramp / 2}
+.param delay_data_q0_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q0_rise : delay_lv_ss_data_q0_rise)
++ : (fast_logic ? delay_fast_ff_data_q0_rise : delay_fast_ss_data_q0_rise)) - output_ramp / 2}
+.param delay_data_q0_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q0_fall : delay_lv_ss_data_q0_fall)
++ : (fast_logic ? delay_fast_ff_data_q0_fall : delay_fast_ss_data_q0_fall)) - output_ramp / 2}
+.param delay_data_q1_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q1_rise : delay_lv_ss_data_q1_rise)
++ : (fast_logic ? delay_fast_ff_data_q1_rise : delay_fast_ss_data_q1_rise)) - output_ramp / 2}
+.param delay_data_q1_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q1_fall : delay_lv_ss_data_q1_fall)
++ : (fast_logic ? delay_fast_ff_data_q1_fall : delay_fast_ss_data_q1_fall)) - output_ramp / 2}
+.param delay_data_q2_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q2_rise : delay_lv_ss_data_q2_rise)
++ : (fast_logic ? delay_fast_ff_data_q2_rise : delay_fast_ss_data_q2_rise)) - output_ramp / 2}
+.param delay_data_q2_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q2_fall : delay_lv_ss_data_q2_fall)
++ : (fast_logic ? delay_fast_ff_data_q2_fall : delay_fast_ss_data_q2_fall)) - output_ramp / 2}
+.param delay_data_q3_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q3_rise : delay_lv_ss_data_q3_rise)
++ : (fast_logic ? delay_fast_ff_data_q3_rise : delay_fast_ss_data_q3_rise)) - output_ramp / 2}
+.param delay_data_q3_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q3_fall : delay_lv_ss_data_q3_fall)
++ : (fast_logic ? delay_fast_ff_data_q3_fall : delay_fast_ss_data_q3_fall)) - output_ramp / 2}
+.param delay_data_q4_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q4_rise : delay_lv_ss_data_q4_rise)
++ : (fast_logic ? delay_fast_ff_data_q4_rise : delay_fast_ss_data_q4_rise)) - output_ramp / 2}
+.param delay_data_q4_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q4_fall : delay_lv_ss_data_q4_fall)
++ : (fast_logic ? delay_fast_ff_data_q4_fall : delay_fast_ss_data_q4_fall)) - output_ramp / 2}
+.param delay_data_q5_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q5_rise : delay_lv_ss_data_q5_rise)
++ : (fast_logic ? delay_fast_ff_data_q5_rise : delay_fast_ss_data_q5_rise)) - output_ramp / 2}
+.param delay_data_q5_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q5_fall : delay_lv_ss_data_q5_fall)
++ : (fast_logic ? delay_fast_ff_data_q5_fall : delay_fast_ss_data_q5_fall)) - output_ramp / 2}
+.param delay_data_q6_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q6_rise : delay_lv_ss_data_q6_rise)
++ : (fast_logic ? delay_fast_ff_data_q6_rise : delay_fast_ss_data_q6_rise)) - output_ramp / 2}
+.param delay_data_q6_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q6_fall : delay_lv_ss_data_q6_fall)
++ : (fast_logic ? delay_fast_ff_data_q6_fall : delay_fast_ss_data_q6_fall)) - output_ramp / 2}
+.param delay_data_q7_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q7_rise : delay_lv_ss_data_q7_rise)
++ : (fast_logic ? delay_fast_ff_data_q7_rise : delay_fast_ss_data_q7_rise)) - output_ramp / 2}
+.param delay_data_q7_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q7_fall : delay_lv_ss_data_q7_fall)
++ : (fast_logic ? delay_fast_ff_data_q7_fall : delay_fast_ss_data_q7_fall)) - output_ramp / 2}
+.param delay_data_q8_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q8_rise : delay_lv_ss_data_q8_rise)
++ : (fast_logic ? delay_fast_ff_data_q8_rise : delay_fast_ss_data_q8_rise)) - output_ramp / 2}
+.param delay_data_q8_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q8_fall : delay_lv_ss_data_q8_fall)
++ : (fast_logic ? delay_fast_ff_data_q8_fall : delay_fast_ss_data_q8_fall)) - output_ramp / 2}
+.param delay_data_q9_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q9_rise : delay_lv_ss_data_q9_rise)
++ : (fast_logic ? delay_fast_ff_data_q9_rise : delay_fast_ss_data_q9_rise)) - output_ramp / 2}
+.param delay_data_q9_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q9_fall : delay_lv_ss_data_q9_fall)
++ : (fast_logic ? delay_fast_ff_data_q9_fall : delay_fast_ss_data_q9_fall)) - output_ramp / 2}
+.param delay_data_q10_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q10_rise : delay_lv_ss_data_q10_rise)
++ : (fast_logic ? delay_fast_ff_data_q10_rise : delay_fast_ss_data_q10_rise)) - output_ramp / 2}
+.param delay_data_q10_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q10_fall : delay_lv_ss_data_q10_fall)
++ : (fast_logic ? delay_fast_ff_data_q10_fall : delay_fast_ss_data_q10_fall)) - output_ramp / 2}
+.param delay_data_q11_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q11_rise : delay_lv_ss_data_q11_rise)
++ : (fast_logic ? delay_fast_ff_data_q11_rise : delay_fast_ss_data_q11_rise)) - output_ramp / 2}
+.param delay_data_q11_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q11_fall : delay_lv_ss_data_q11_fall)
++ : (fast_logic ? delay_fast_ff_data_q11_fall : delay_fast_ss_data_q11_fall)) - output_ramp / 2}
+.param delay_data_q12_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q12_rise : delay_lv_ss_data_q12_rise)
++ : (fast_logic ? delay_fast_ff_data_q12_rise : delay_fast_ss_data_q12_rise)) - output_ramp / 2}
+.param delay_data_q12_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q12_fall : delay_lv_ss_data_q12_fall)
++ : (fast_logic ? delay_fast_ff_data_q12_fall : delay_fast_ss_data_q12_fall)) - output_ramp / 2}
+.param delay_data_q13_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q13_rise : delay_lv_ss_data_q13_rise)
++ : (fast_logic ? delay_fast_ff_data_q13_rise : delay_fast_ss_data_q13_rise)) - output_ramp / 2}
+.param delay_data_q13_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q13_fall : delay_lv_ss_data_q13_fall)
++ : (fast_logic ? delay_fast_ff_data_q13_fall : delay_fast_ss_data_q13_fall)) - output_ramp / 2}
+.param delay_data_q14_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q14_rise : delay_lv_ss_data_q14_rise)
++ : (fast_logic ? delay_fast_ff_data_q14_rise : delay_fast_ss_data_q14_rise)) - output_ramp / 2}
+.param delay_data_q14_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q14_fall : delay_lv_ss_data_q14_fall)
++ : (fast_logic ? delay_fast_ff_data_q14_fall : delay_fast_ss_data_q14_fall)) - output_ramp / 2}
+.param delay_data_q15_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q15_rise : delay_lv_ss_data_q15_rise)
++ : (fast_logic ? delay_fast_ff_data_q15_rise : delay_fast_ss_data_q15_rise)) - output_ramp / 2}
+.param delay_data_q15_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q15_fall : delay_lv_ss_data_q15_fall)
++ : (fast_logic ? delay_fast_ff_data_q15_fall : delay_fast_ss_data_q15_fall)) - output_ramp / 2}
 
 * input pins, a standard-cell input and wire each
 cpin_clk clk vss 5f
@@ -76,10 +171,62 @@ abridge_in [clk reset_n enable write address0 address1 address2 address3
 
 asequencer [clk_d reset_n_d enable_d write_d address0_d address1_d address2_d address3_d
 + data_in0_d data_in1_d data_in2_d data_in3_d data_in4_d data_in5_d data_in6_d data_in7_d data_in8_d data_in9_d data_in10_d data_in11_d data_in12_d data_in13_d data_in14_d data_in15_d mode_d]
-+ [precharge_n_d read_enable_d write_enable_d sense_start_d mode_q_d
-+ address_q0_d address_q1_d address_q2_d address_q3_d
-+ data_q0_d data_q1_d data_q2_d data_q3_d data_q4_d data_q5_d data_q6_d data_q7_d data_q8_d data_q9_d data_q10_d data_q11_d data_q12_d data_q13_d data_q14_d data_q15_d] sequencer
-.model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay={sequencer_delay}
++ [precharge_n_c read_enable_c write_enable_c sense_start_c mode_q_c
++ address_q0_c address_q1_c address_q2_c address_q3_c
++ data_q0_c data_q1_c data_q2_c data_q3_c data_q4_c data_q5_c data_q6_c data_q7_c data_q8_c data_q9_c data_q10_c data_q11_c data_q12_c data_q13_c data_q14_c data_q15_c] sequencer
+.model sequencer d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay=1p
+
+* per-output delays
+abuffer_precharge_n precharge_n_c precharge_n_d delay_precharge_n
+.model delay_precharge_n d_buffer rise_delay={delay_precharge_n_rise} fall_delay={delay_precharge_n_fall}
+abuffer_read_enable read_enable_c read_enable_d delay_read_enable
+.model delay_read_enable d_buffer rise_delay={delay_read_enable_rise} fall_delay={delay_read_enable_fall}
+abuffer_write_enable write_enable_c write_enable_d delay_write_enable
+.model delay_write_enable d_buffer rise_delay={delay_write_enable_rise} fall_delay={delay_write_enable_fall}
+abuffer_sense_start sense_start_c sense_start_d delay_sense_start
+.model delay_sense_start d_buffer rise_delay={delay_sense_start_rise} fall_delay={delay_sense_start_fall}
+abuffer_mode_q mode_q_c mode_q_d delay_mode_q
+.model delay_mode_q d_buffer rise_delay={delay_mode_q_rise} fall_delay={delay_mode_q_fall}
+abuffer_address_q0 address_q0_c address_q0_d delay_address_q0
+.model delay_address_q0 d_buffer rise_delay={delay_address_q0_rise} fall_delay={delay_address_q0_fall}
+abuffer_address_q1 address_q1_c address_q1_d delay_address_q1
+.model delay_address_q1 d_buffer rise_delay={delay_address_q1_rise} fall_delay={delay_address_q1_fall}
+abuffer_address_q2 address_q2_c address_q2_d delay_address_q2
+.model delay_address_q2 d_buffer rise_delay={delay_address_q2_rise} fall_delay={delay_address_q2_fall}
+abuffer_address_q3 address_q3_c address_q3_d delay_address_q3
+.model delay_address_q3 d_buffer rise_delay={delay_address_q3_rise} fall_delay={delay_address_q3_fall}
+abuffer_data_q0 data_q0_c data_q0_d delay_data_q0
+.model delay_data_q0 d_buffer rise_delay={delay_data_q0_rise} fall_delay={delay_data_q0_fall}
+abuffer_data_q1 data_q1_c data_q1_d delay_data_q1
+.model delay_data_q1 d_buffer rise_delay={delay_data_q1_rise} fall_delay={delay_data_q1_fall}
+abuffer_data_q2 data_q2_c data_q2_d delay_data_q2
+.model delay_data_q2 d_buffer rise_delay={delay_data_q2_rise} fall_delay={delay_data_q2_fall}
+abuffer_data_q3 data_q3_c data_q3_d delay_data_q3
+.model delay_data_q3 d_buffer rise_delay={delay_data_q3_rise} fall_delay={delay_data_q3_fall}
+abuffer_data_q4 data_q4_c data_q4_d delay_data_q4
+.model delay_data_q4 d_buffer rise_delay={delay_data_q4_rise} fall_delay={delay_data_q4_fall}
+abuffer_data_q5 data_q5_c data_q5_d delay_data_q5
+.model delay_data_q5 d_buffer rise_delay={delay_data_q5_rise} fall_delay={delay_data_q5_fall}
+abuffer_data_q6 data_q6_c data_q6_d delay_data_q6
+.model delay_data_q6 d_buffer rise_delay={delay_data_q6_rise} fall_delay={delay_data_q6_fall}
+abuffer_data_q7 data_q7_c data_q7_d delay_data_q7
+.model delay_data_q7 d_buffer rise_delay={delay_data_q7_rise} fall_delay={delay_data_q7_fall}
+abuffer_data_q8 data_q8_c data_q8_d delay_data_q8
+.model delay_data_q8 d_buffer rise_delay={delay_data_q8_rise} fall_delay={delay_data_q8_fall}
+abuffer_data_q9 data_q9_c data_q9_d delay_data_q9
+.model delay_data_q9 d_buffer rise_delay={delay_data_q9_rise} fall_delay={delay_data_q9_fall}
+abuffer_data_q10 data_q10_c data_q10_d delay_data_q10
+.model delay_data_q10 d_buffer rise_delay={delay_data_q10_rise} fall_delay={delay_data_q10_fall}
+abuffer_data_q11 data_q11_c data_q11_d delay_data_q11
+.model delay_data_q11 d_buffer rise_delay={delay_data_q11_rise} fall_delay={delay_data_q11_fall}
+abuffer_data_q12 data_q12_c data_q12_d delay_data_q12
+.model delay_data_q12 d_buffer rise_delay={delay_data_q12_rise} fall_delay={delay_data_q12_fall}
+abuffer_data_q13 data_q13_c data_q13_d delay_data_q13
+.model delay_data_q13 d_buffer rise_delay={delay_data_q13_rise} fall_delay={delay_data_q13_fall}
+abuffer_data_q14 data_q14_c data_q14_d delay_data_q14
+.model delay_data_q14 d_buffer rise_delay={delay_data_q14_rise} fall_delay={delay_data_q14_fall}
+abuffer_data_q15 data_q15_c data_q15_d delay_data_q15
+.model delay_data_q15 d_buffer rise_delay={delay_data_q15_rise} fall_delay={delay_data_q15_fall}
 
 abridge_out [precharge_n_d read_enable_d write_enable_d sense_start_d mode_q_d
 + address_q0_d address_q1_d address_q2_d address_q3_d

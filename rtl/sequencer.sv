@@ -51,14 +51,29 @@ module sequencer (
     // Reset clears the command at a clock edge only, so a write that reset interrupts keeps its
     // own row until write_enable has fallen.
     always_ff @(posedge clk) begin
-        if (!reset_n) begin
+        if (!reset_n)
             address_q <= 4'd0;
-            data_q    <= 16'd0;
-        end else if (enable) begin
+        else if (enable)
             address_q <= address;
-            if (write)
-                data_q <= data_in;
-        end
+    end
+
+    // The write data takes its own gated clock, which runs only for writes and during reset:
+    // the 16 data flops are most of the sequencer's clock load.
+    logic data_gate;
+    logic data_clock;
+
+    always_latch begin
+        if (!clk)
+            data_gate = !reset_n | (enable & write);
+    end
+
+    assign data_clock = clk & data_gate;
+
+    always_ff @(posedge data_clock) begin
+        if (!reset_n)
+            data_q <= 16'd0;
+        else
+            data_q <= data_in;
     end
 
 endmodule

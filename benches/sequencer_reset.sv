@@ -1,0 +1,99 @@
+// Reset test of the sequencer: every output must be a known level under reset and after it.
+`timescale 1ns / 1ps
+
+module sequencer_reset;
+
+    localparam real PERIOD = 20.0;
+
+    logic        clk = 1'b0;
+    logic        reset_n = 1'b0;
+    logic        enable = 1'b0;
+    logic        write = 1'b0;
+    logic [3:0]  address = 4'd0;
+    logic [15:0] data_in = 16'd0;
+    logic        mode = 1'b0;
+
+    logic        precharge_n;
+    logic        read_enable;
+    logic        write_enable;
+    logic        sense_start;
+    logic        mode_q;
+    logic [3:0]  address_q;
+    logic [15:0] data_q;
+
+    sequencer dut (.*);
+
+    // one flag a bit, so each unknown bit counts once however often it is seen
+    logic [24:0] unknown_seen = '0;
+    int          checks = 0;
+
+    function automatic string bit_name(int index);
+        if (index == 0) return "precharge_n";
+        if (index == 1) return "read_enable";
+        if (index == 2) return "write_enable";
+        if (index == 3) return "sense_start";
+        if (index == 4) return "mode_q";
+        if (index < 9) return $sformatf("address_q[%0d]", index - 5);
+        return $sformatf("data_q[%0d]", index - 9);
+    endfunction
+
+    function automatic logic [24:0] outputs();
+        return {data_q, address_q, mode_q, sense_start, write_enable, read_enable, precharge_n};
+    endfunction
+
+    task automatic check(string where, int count);
+        logic [24:0] value;
+        value = outputs();
+        checks++;
+        for (int i = 0; i < count; i++) begin
+            if ($isunknown(value[i])) begin
+                $display("unknown %s = %b %s, at %0.1f ns", bit_name(i), value[i], where, $realtime);
+                unknown_seen[i] = 1'b1;
+            end
+        end
+    endtask
+
+    initial begin
+        // Reset from time 0, clock still low: the four enables are gated by the clock and
+        // the reset latch, so they must be known before the first edge.
+        #1;
+        check("under reset, before any clock edge", 4);
+
+        // a few clock cycles with reset held
+        for (int cycle = 0; cycle < 3; cycle++) begin
+            #(PERIOD / 2) clk = 1'b1;
+            #(PERIOD / 4) check($sformatf("under reset, clock high in cycle %0d", cycle), 25);
+            #(PERIOD / 4) clk = 1'b0;
+            #(PERIOD / 4) check($sformatf("under reset, clock low in cycle %0d", cycle), 25);
+            #(PERIOD / 4);
+        end
+
+        // release in the low phase, then one idle cycle
+        reset_n = 1'b1;
+        #(PERIOD / 4) check("after release, clock low", 25);
+        #(PERIOD / 4) clk = 1'b1;
+        #(PERIOD / 4) check("after release, idle cycle, clock high", 25);
+        #(PERIOD / 4) clk = 1'b0;
+
+        // a read, cut by reset in its high phase
+        enable = 1'b1;
+        address = 4'd5;
+        #(PERIOD / 2) clk = 1'b1;
+        #(PERIOD / 4) check("during a read", 25);
+        reset_n = 1'b0;
+        #0.1 check("at once after reset_n fell in a read, before the next edge", 4);
+        #(PERIOD / 4 - 0.1) clk = 1'b0;
+        enable = 1'b0;
+        #(PERIOD / 2) clk = 1'b1;
+        #(PERIOD / 4) check("under reset after a cut read, clock high", 25);
+        reset_n = 1'b1;
+        #(PERIOD / 4) clk = 1'b0;
+        #(PERIOD / 2) clk = 1'b1;
+        #(PERIOD / 4) check("after the second release, clock high", 25);
+
+        $display("checks = %0d", checks);
+        $display("unknown_outputs = %0d", $countones(unknown_seen));
+        $finish;
+    end
+
+endmodule
