@@ -35,7 +35,7 @@ test: all
 clean:
 	rm -rf $(BUILD) build/gds
 
-.PHONY: cell-sizing crossings
+.PHONY: cell-sizing crossings model-march
 
 # Bitcell sweeps against cell ratio and pull-up ratio, into doc/cell_sizing.md and its plots
 cell-sizing:
@@ -45,3 +45,9 @@ cell-sizing:
 # doc/crossings.md. Run by hand, not in CI.
 crossings: all
 	python3 -m dingo.crossings
+
+# Marches of the real-number model at every corner from -40 to 125 C, on a copy of the working
+# tree, into doc/model_march.md and doc/model_access.png. Run by hand, not in CI (about 35
+# CPU-minutes with two jobs).
+model-march: all
+	python3 -m dingo.model_march

@@ -187,6 +187,63 @@ tt (macro_fast, `signoff sim` at tt on a patched copy). The sign-off now plants 
 decoder bench, which checks every read and write wordline at its own address in 14 s and finds
 32 wrong wordline levels at every corner.
 
+## Sequencer after the flow (second review S5, first circuit review C5, design review R10)
+
+The sequencer goes through the stock ORFS flow on sky130hd by flow/run.sh, which then times the
+routed netlist with its parasitics one Liberty corner a session (flow/timing.tcl) and writes each
+output's clock-to-output delay into cells/sequencer_timing.spice. The figures below are from
+`bash flow/run.sh` in the working tree, the routed sequencer.
+
+**The phase outputs led the address by 0.79 ns at 1.4 V.** read_enable, write_enable,
+sense_start and precharge_n are clk gated by a latch and pass one AND gate, while address_q
+leaves a flop. With one common d_cosim delay the macro runs never saw this, yet a write_enable
+that leads the new address opens the previous address's row until the decoder's access enable
+closes it. The flow now pads each phase AND gate with a fixed chain of buffers (flow/post_cts.tcl,
+stage counts in flow/config.mk), because hold repair does not pad a forwarded clock and with two
+corners in one session a generated clock takes the fast corner's latency. The SDC bounds the lead
+at 0.12 ns in fast mode and 0.17 ns at 1.4 V, inside the decoder's access-enable margin of
+0.18 ns or more at every corner's low-voltage supply (benches/enable_delay.sp).
+
+**The flow fought the clock gates.** The tree builder balanced the phase AND gates against the
+flops with chains of clkbuf_16 (1.15 ns at 1.4 V), so the tree now covers clk alone with
+-no_insertion_delay. repair_timing after the tree stopped with ODB-0445 until the tree was built
+with -apply_ndr none. The tree's root buffer added 0.15 ns to every output for about 24 sinks
+and is bypassed after the tree. The default port buffer (clkdlybuf4s15_1) added 0.6 ns to every
+input. insert_buffer put the newest buffer on the load side, so a clkbuf_1 drove the pin, and the
+first buffer inserted is now the strong one. The only enable-flop sizes (edfxtp_1, edfxbp_1)
+drove mode_q in 1.72 ns and are kept out. At 30 % utilisation the router took 27 passes around
+met3 spacing faults between side pins and the power straps, so the core is at 20 % with pins on
+the top and bottom edges only. With the routed delays, access at ss, -40 C and 9 uA first came
+out at 4.0075 ns; the root bypass brought it back under 4 ns.
+
+**Yosys folds reset into the phase latches' gate.** It makes no reset latch from always_latch and
+gates the latches with NAND(reset_n, clk), so a release of reset_n while clk is high would race
+the latch closing. The SDC's gating check on the NAND keeps reset_n still while clk is high, and
+hold repair put a delay cell on reset_n, so a reset reaches the enables later in the routed gates
+than in the RTL. The macro runs give a reset-driven fall the phase outputs' fall delay.
+
+**The sequencer's current was three times its budget of 40 uA.** The transistors draw 185.5 uA
+(supply_current at tt), so the routed sequencer may take 64.5 uA of the 250 uA. The attempts,
+each a whole flow run with the power report at tt_025C_1v80 and the activity of alternating write
+and read at 50 MHz with checkerboard data from an Icarus run of the RTL:
+
+| Attempt | Change | Sequencer current | Sum |
+|---|---|---|---|
+| 1 | first routed sequencer: 22.5 fF on each output, the tree's dummy load, every flop on clk, buf_4 input buffers | 132.2 uA | 317.7 uA |
+| 2 | 5 fF on each output, since the control buffers sit at the pins and drive the long wires, and the tree without dummy loads; pad stages set again for the lighter loads | 102.8 uA | 288.3 uA |
+| 3 | data_q on its own clock, gated like the phase outputs by a latch that opens for writes and during reset, with the gate upsized to and2_4 | 69.4 uA | 254.9 uA |
+| 4 | buf_1 input buffers, a tree of clkbuf_2 and clkbuf_4, buf_2 pad drivers and buf_1 pad stages | 58.9 uA | 244.4 uA |
+
+In the first run the 16 data flops took 91 uW of 238 uW, the dummy load 13 uW and the clock
+buffers 23 uW. Gating the data clock halves the data flops' clock power under alternating access
+and removes the 16 enable multiplexers. data_q then arrives about 0.3 ns after the read path's
+outputs, and the SDC allows it that much, because the write drivers only have to settle before the
+write wordline rises a decoder delay after write_enable. With attempt 4 the enables trail the
+address by 0.10 ns at 1.4 V and sense_start comes 45 ps earlier than in attempt 1; access at ss,
+-40 C is 3.81 ns at 10 uA and 3.93 ns at 9 uA, macro_fast at ff, -40 C reads with 0 errors and
+supply_current stays at 185.55 uA (`signoff sim` of each on the extracted column). Two flow runs
+of the same sources gave the same timing file word for word.
+
 ## Sweeps outside CI
 
 **The crossings first ran on a library of their own.** benches/crossings.toml had copied the
