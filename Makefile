@@ -3,9 +3,10 @@
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 BUILD := build/rtl
 GDS := build/gds/column.gds
+TIMING := build/flow/sequencer_timing.spice
 
 .PHONY: all test clean
-all: $(BUILD)/sequencer.so $(GDS)
+all: $(BUILD)/sequencer.so $(GDS) $(TIMING)
 
 # vlnggen takes its output name from a .v source only, so the .sv sources come out as a bare
 # ".so" beside "_obj_dir". It also exits with status 0 when Verilator fails, so the move is the
@@ -15,6 +16,11 @@ $(BUILD)/sequencer.so: $(RTL)
 	mkdir -p $(BUILD)
 	cd $(BUILD) && ngspice vlnggen -- --top-module sequencer_cosim $(addprefix $(CURDIR)/,$(RTL))
 	mv $(BUILD)/.so $@
+
+# Routed sequencer's clock-to-output delays. The sign-off compares them with the committed
+# cells/sequencer_timing.spice, which the macro runs read.
+$(TIMING): rtl/sequencer.sv $(wildcard flow/*)
+	bash flow/run.sh build/flow
 
 # drawn column, never committed
 $(GDS): layout/column.py
@@ -33,7 +39,7 @@ test: all
 	signoff run signoff/dingo_bank.toml -j $(JOBS)
 
 clean:
-	rm -rf $(BUILD) build/gds
+	rm -rf $(BUILD) build/gds build/flow
 
 .PHONY: cell-sizing crossings model-march
 

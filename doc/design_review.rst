@@ -67,7 +67,9 @@ cover is on the open list in signoff/pending.
      - mode_q loads while reset_n is low and at every rising edge that
        starts an access.
      - macro_lv holds reset with mode at 1 and reads with no idle cycle
-       before. The logic bench is pending.
+       before. logic_bench (row logic_bench, 0 failures) checks mode_q after
+       every reset and every command, and the planted fault
+       mode_load_access_only, which loads mode_q only at an access, fails it.
    * - R6
      - CI was priced at 460 CPU-minutes, and a 100 ps step cap made one
        macro_lv run take about 36 CPU-minutes.
@@ -99,7 +101,10 @@ cover is on the open list in signoff/pending.
        sequencer.
      - minor
      - The flow's typical power report gives the sequencer's current, and a
-       goal bounds the sum.
+       goal bounds the sum. The first routed sequencer drew 132.2 uA; the
+       write data now takes its own gated clock, the control buffers sit at
+       the sequencer's pins, and the clock tree and pads are smaller
+       (design notes).
      - Pending with the flow.
    * - S1
      - The first read after a change to LV mode without reset raises
@@ -150,8 +155,14 @@ cover is on the open list in signoff/pending.
        a late address bit can let a new write open the previous row.
      - serious
      - Constrain output skew in the flow, size the access-enable delay above
-       it at 1.4 V, and give each bridge output its own routed delay.
-     - Pending with the flow.
+       it at 1.4 V, and give each bridge output its own routed delay. The
+       routed phase outputs led the address by 0.79 ns at 1.4 V, so the flow
+       pads each phase AND gate with a buffer chain and the SDC bounds the
+       lead. The access enable did not have to grow.
+     - Rows flow_enable_lead_lv (flow bench, 1.4 V, slow Liberty, 5 % derate)
+       and decoder_enable_margin (enable_delay bench at every corner's
+       vdd_lv and both temperature ends), and the goal
+       enable_margin_over_lead_ns. The macro runs take the routed delays.
    * - S6
      - A reset during a write that clears the address asynchronously selects
        row 0 while the write is still enabled, and word 0 is overwritten.

@@ -24,7 +24,7 @@ module activity_tb;
         @(negedge clk);
         reset_n = 1'b1;
         enable = 1'b1;
-        $dumpfile("build/flow/activity.vcd");
+        $dumpfile("activity.vcd");
         $dumpvars(0, sequencer);
         for (int cycle = 0; cycle < 48; cycle++) begin
             write = (cycle % 2) == 0;

@@ -1,9 +1,10 @@
 #!/usr/bin/env bash
-# Sequencer through the stock ORFS flow on sky130hd, then its timing, delays and power.
+# Sequencer through the stock ORFS flow on sky130hd, then its timing, delays and power, in the
+# folder given as the first argument (build/flow by default)
 set -euo pipefail
 
 root=$(pwd)
-build=$root/build/flow
+build=$(realpath -m "${1:-build/flow}")
 work=$build/orfs
 sessions=$build/sessions
 results=$work/results/sky130hd/sequencer/base
@@ -26,7 +27,7 @@ done
 
 # switching activity from the RTL
 iverilog -g2012 -o "$build/activity.vvp" flow/activity_tb.sv rtl/sequencer.sv
-vvp -n "$build/activity.vvp" > "$build/activity.log"
+(cd "$build" && vvp -n activity.vvp) > "$build/activity.log"
 [ -s "$build/activity.vcd" ] || { echo "no activity dump" >&2; exit 1; }
 
 # one Liberty corner a session

@@ -30,7 +30,10 @@ Only the sense timing differs between the modes. mode must be 1 before vdd falls
 
 Every analog block is a hand-written SPICE subcircuit in cells/, on the kit's nfet_01v8 and
 pfet_01v8 (with res_high_po and cap_mim_m3_1 in the reference). The sequencer is in rtl/ and runs
-inside every macro testbench through ngspice's d_cosim with Verilator.
+inside every macro testbench through ngspice's d_cosim with Verilator. Each of its outputs takes
+its own clock-to-output delay from the routed sequencer, from the fast Liberty at the ff corner
+and from the slow Liberty at the others. rtl/dingo_bank_model.sv is a real-number model of the
+whole macro, whose parameters come from block runs at each corner.
 
 The column is drawn by layout/column.py under the kit's ordinary logic rules, 6.0 um wide and
 about 110 um tall: the sense latch with its common-centroid input pair at the bottom, the write
@@ -128,7 +131,8 @@ sweeps in doc/cell_sizing.md.
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machine
-image), ngspice 45 with XSPICE, Verilator, the sky130A kit under `$PDK_ROOT`, and Python 3 with
+image), ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenSTA, the
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3 with
 the packages in requirements.txt. `.ci/run` installs the rest.
 
 The main job, the checkerboard march on the whole macro in fast mode at the typical corner:
@@ -143,11 +147,19 @@ The tests, the pytest suite and then the whole sign-off of the drawn column and 
 make test
 ```
 
-Two longer sweeps run by hand and write their results, misses included, into doc/:
+Three longer sweeps run by hand and write their results, misses included, into doc/:
 `make cell-sizing` sweeps the bitcell against cell ratio and pull-up ratio (doc/cell_sizing.md,
-about 2 CPU-minutes), and `make crossings` runs each block's shortest bench at the crossings of
+about 2 CPU-minutes), `make crossings` runs each block's shortest bench at the crossings of
 the specification's ranges and at both ends of the ibias range (doc/crossings.md, about 23
-CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws doc/column_layout.png from the GDS.
+CPU-minutes), and `make model-march` runs March C- and the checkerboard march on the real-number
+model at every corner from -40 to 125 C in 15 C steps (doc/model_march.md and
+doc/model_access.png, about 35 CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws
+doc/column_layout.png from the GDS, and `python3 -m dingo.datasheet_plots` the datasheet's read,
+butterfly and offset plots.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd with `bash flow/run.sh`, which
+also rewrites build/flow/sequencer_timing.spice. The macro runs read the committed copy,
+cells/sequencer_timing.spice, and the sign-off checks that the two are equal.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the open list in signoff/pending, which CI prints.
@@ -158,9 +170,10 @@ is on the open list in signoff/pending, which CI prints.
 |---|---|
 | cells/ | One SPICE subcircuit a block, and the column, periphery and dingo_bank levels above them |
 | layout/ | The column's gdstk script and the generator of its picture; `make` writes build/gds/column.gds |
-| rtl/ | Sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a bench of the sign-off configurations, and the crossings configuration |
-| dingo/ | SNM, write-trip and retention searches, run after the cell benches, and the cell-sizing and crossings sweeps |
+| rtl/ | Sequencer, its d_cosim wrapper, and the real-number model of the macro |
+| flow/ | The sequencer's OpenROAD flow script, its configuration, SDC and timing scripts |
+| benches/ | ngspice testbenches, one a bench of the sign-off configurations, the model bench's decks, the sequencer's Icarus testbenches, and the crossings configuration |
+| dingo/ | SNM, write-trip and retention searches, run after the cell benches, the model bench and its marches, the cell-sizing and crossings sweeps, and the datasheet plots |
 | tests/ | pytest tests of the searches, stimulus generators and their output in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configurations of the macro and of the drawn column, the locked limits and the open list |
-| doc/ | Design review, design notes, cell sizing, crossings and the layout picture |
+| doc/ | Datasheet, design review, design notes, cell sizing, crossings, model marches and the plots |
