@@ -26,9 +26,9 @@ $(TIMING): rtl/sequencer.sv $(wildcard flow/*)
 $(GDS): layout/column.py
 	python3 layout/column.py $@
 
-# One sign-off job a core, no more than the memory holds at 3.2 GB a job: a macro run on the
+# One sign-off job a core, no more than the memory holds at 2.9 GB a job: a macro run on the
 # extracted columns peaks at 2.64 GB.
-JOBS := $(shell n=$$(nproc); m=$$(awk '/^MemAvailable/ {print int($$2 / 3200000)}' /proc/meminfo); \
+JOBS := $(shell n=$$(nproc); m=$$(awk '/^MemAvailable/ {print int($$2 / 2900000)}' /proc/meminfo); \
 	[ "$$m" -lt "$$n" ] && n=$$m; [ "$$n" -lt 1 ] && n=1; echo $$n)
 
 # The project's tests: the Python searches' unit tests, then the whole sign-off of the drawn

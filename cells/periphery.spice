@@ -25,8 +25,11 @@ XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 + data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15
 + vdd vss params: supply=0
 
-* Each sequencer output takes its own clock-to-output delay from the routed sequencer
-* (sequencer_timing.spice, written by the flow with each output's load). The fast set serves the
+* Each sequencer output takes its clock-to-output delay from the routed sequencer
+* (sequencer_timing.spice, written by the flow with each output's load). The address and data
+* bits take their group's bound, the slowest bit at the slow corner and the fastest at the fast,
+* because every distinct delay adds breakpoints to the transient; the bits of a group differ by
+* 19 ps at most. The fast set serves the
 * ff corner, whose thin oxide is the only one thinner than typical (4.148 nm), and the slow set
 * every other corner. The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V,
 * 0.247 ns at 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off
@@ -54,86 +57,19 @@ XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 + : (fast_logic ? delay_fast_ff_mode_q_rise : delay_fast_ss_mode_q_rise)) - output_ramp / 2}
 .param delay_mode_q_fall = {(lv_run ? (fast_logic ? delay_lv_ff_mode_q_fall : delay_lv_ss_mode_q_fall)
 + : (fast_logic ? delay_fast_ff_mode_q_fall : delay_fast_ss_mode_q_fall)) - output_ramp / 2}
-.param delay_address_q0_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q0_rise : delay_lv_ss_address_q0_rise)
-+ : (fast_logic ? delay_fast_ff_address_q0_rise : delay_fast_ss_address_q0_rise)) - output_ramp / 2}
-.param delay_address_q0_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q0_fall : delay_lv_ss_address_q0_fall)
-+ : (fast_logic ? delay_fast_ff_address_q0_fall : delay_fast_ss_address_q0_fall)) - output_ramp / 2}
-.param delay_address_q1_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q1_rise : delay_lv_ss_address_q1_rise)
-+ : (fast_logic ? delay_fast_ff_address_q1_rise : delay_fast_ss_address_q1_rise)) - output_ramp / 2}
-.param delay_address_q1_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q1_fall : delay_lv_ss_address_q1_fall)
-+ : (fast_logic ? delay_fast_ff_address_q1_fall : delay_fast_ss_address_q1_fall)) - output_ramp / 2}
-.param delay_address_q2_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q2_rise : delay_lv_ss_address_q2_rise)
-+ : (fast_logic ? delay_fast_ff_address_q2_rise : delay_fast_ss_address_q2_rise)) - output_ramp / 2}
-.param delay_address_q2_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q2_fall : delay_lv_ss_address_q2_fall)
-+ : (fast_logic ? delay_fast_ff_address_q2_fall : delay_fast_ss_address_q2_fall)) - output_ramp / 2}
-.param delay_address_q3_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q3_rise : delay_lv_ss_address_q3_rise)
-+ : (fast_logic ? delay_fast_ff_address_q3_rise : delay_fast_ss_address_q3_rise)) - output_ramp / 2}
-.param delay_address_q3_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q3_fall : delay_lv_ss_address_q3_fall)
-+ : (fast_logic ? delay_fast_ff_address_q3_fall : delay_fast_ss_address_q3_fall)) - output_ramp / 2}
-.param delay_data_q0_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q0_rise : delay_lv_ss_data_q0_rise)
-+ : (fast_logic ? delay_fast_ff_data_q0_rise : delay_fast_ss_data_q0_rise)) - output_ramp / 2}
-.param delay_data_q0_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q0_fall : delay_lv_ss_data_q0_fall)
-+ : (fast_logic ? delay_fast_ff_data_q0_fall : delay_fast_ss_data_q0_fall)) - output_ramp / 2}
-.param delay_data_q1_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q1_rise : delay_lv_ss_data_q1_rise)
-+ : (fast_logic ? delay_fast_ff_data_q1_rise : delay_fast_ss_data_q1_rise)) - output_ramp / 2}
-.param delay_data_q1_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q1_fall : delay_lv_ss_data_q1_fall)
-+ : (fast_logic ? delay_fast_ff_data_q1_fall : delay_fast_ss_data_q1_fall)) - output_ramp / 2}
-.param delay_data_q2_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q2_rise : delay_lv_ss_data_q2_rise)
-+ : (fast_logic ? delay_fast_ff_data_q2_rise : delay_fast_ss_data_q2_rise)) - output_ramp / 2}
-.param delay_data_q2_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q2_fall : delay_lv_ss_data_q2_fall)
-+ : (fast_logic ? delay_fast_ff_data_q2_fall : delay_fast_ss_data_q2_fall)) - output_ramp / 2}
-.param delay_data_q3_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q3_rise : delay_lv_ss_data_q3_rise)
-+ : (fast_logic ? delay_fast_ff_data_q3_rise : delay_fast_ss_data_q3_rise)) - output_ramp / 2}
-.param delay_data_q3_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q3_fall : delay_lv_ss_data_q3_fall)
-+ : (fast_logic ? delay_fast_ff_data_q3_fall : delay_fast_ss_data_q3_fall)) - output_ramp / 2}
-.param delay_data_q4_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q4_rise : delay_lv_ss_data_q4_rise)
-+ : (fast_logic ? delay_fast_ff_data_q4_rise : delay_fast_ss_data_q4_rise)) - output_ramp / 2}
-.param delay_data_q4_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q4_fall : delay_lv_ss_data_q4_fall)
-+ : (fast_logic ? delay_fast_ff_data_q4_fall : delay_fast_ss_data_q4_fall)) - output_ramp / 2}
-.param delay_data_q5_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q5_rise : delay_lv_ss_data_q5_rise)
-+ : (fast_logic ? delay_fast_ff_data_q5_rise : delay_fast_ss_data_q5_rise)) - output_ramp / 2}
-.param delay_data_q5_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q5_fall : delay_lv_ss_data_q5_fall)
-+ : (fast_logic ? delay_fast_ff_data_q5_fall : delay_fast_ss_data_q5_fall)) - output_ramp / 2}
-.param delay_data_q6_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q6_rise : delay_lv_ss_data_q6_rise)
-+ : (fast_logic ? delay_fast_ff_data_q6_rise : delay_fast_ss_data_q6_rise)) - output_ramp / 2}
-.param delay_data_q6_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q6_fall : delay_lv_ss_data_q6_fall)
-+ : (fast_logic ? delay_fast_ff_data_q6_fall : delay_fast_ss_data_q6_fall)) - output_ramp / 2}
-.param delay_data_q7_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q7_rise : delay_lv_ss_data_q7_rise)
-+ : (fast_logic ? delay_fast_ff_data_q7_rise : delay_fast_ss_data_q7_rise)) - output_ramp / 2}
-.param delay_data_q7_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q7_fall : delay_lv_ss_data_q7_fall)
-+ : (fast_logic ? delay_fast_ff_data_q7_fall : delay_fast_ss_data_q7_fall)) - output_ramp / 2}
-.param delay_data_q8_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q8_rise : delay_lv_ss_data_q8_rise)
-+ : (fast_logic ? delay_fast_ff_data_q8_rise : delay_fast_ss_data_q8_rise)) - output_ramp / 2}
-.param delay_data_q8_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q8_fall : delay_lv_ss_data_q8_fall)
-+ : (fast_logic ? delay_fast_ff_data_q8_fall : delay_fast_ss_data_q8_fall)) - output_ramp / 2}
-.param delay_data_q9_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q9_rise : delay_lv_ss_data_q9_rise)
-+ : (fast_logic ? delay_fast_ff_data_q9_rise : delay_fast_ss_data_q9_rise)) - output_ramp / 2}
-.param delay_data_q9_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q9_fall : delay_lv_ss_data_q9_fall)
-+ : (fast_logic ? delay_fast_ff_data_q9_fall : delay_fast_ss_data_q9_fall)) - output_ramp / 2}
-.param delay_data_q10_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q10_rise : delay_lv_ss_data_q10_rise)
-+ : (fast_logic ? delay_fast_ff_data_q10_rise : delay_fast_ss_data_q10_rise)) - output_ramp / 2}
-.param delay_data_q10_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q10_fall : delay_lv_ss_data_q10_fall)
-+ : (fast_logic ? delay_fast_ff_data_q10_fall : delay_fast_ss_data_q10_fall)) - output_ramp / 2}
-.param delay_data_q11_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q11_rise : delay_lv_ss_data_q11_rise)
-+ : (fast_logic ? delay_fast_ff_data_q11_rise : delay_fast_ss_data_q11_rise)) - output_ramp / 2}
-.param delay_data_q11_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q11_fall : delay_lv_ss_data_q11_fall)
-+ : (fast_logic ? delay_fast_ff_data_q11_fall : delay_fast_ss_data_q11_fall)) - output_ramp / 2}
-.param delay_data_q12_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q12_rise : delay_lv_ss_data_q12_rise)
-+ : (fast_logic ? delay_fast_ff_data_q12_rise : delay_fast_ss_data_q12_rise)) - output_ramp / 2}
-.param delay_data_q12_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q12_fall : delay_lv_ss_data_q12_fall)
-+ : (fast_logic ? delay_fast_ff_data_q12_fall : delay_fast_ss_data_q12_fall)) - output_ramp / 2}
-.param delay_data_q13_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q13_rise : delay_lv_ss_data_q13_rise)
-+ : (fast_logic ? delay_fast_ff_data_q13_rise : delay_fast_ss_data_q13_rise)) - output_ramp / 2}
-.param delay_data_q13_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q13_fall : delay_lv_ss_data_q13_fall)
-+ : (fast_logic ? delay_fast_ff_data_q13_fall : delay_fast_ss_data_q13_fall)) - output_ramp / 2}
-.param delay_data_q14_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q14_rise : delay_lv_ss_data_q14_rise)
-+ : (fast_logic ? delay_fast_ff_data_q14_rise : delay_fast_ss_data_q14_rise)) - output_ramp / 2}
-.param delay_data_q14_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q14_fall : delay_lv_ss_data_q14_fall)
-+ : (fast_logic ? delay_fast_ff_data_q14_fall : delay_fast_ss_data_q14_fall)) - output_ramp / 2}
-.param delay_data_q15_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q15_rise : delay_lv_ss_data_q15_rise)
-+ : (fast_logic ? delay_fast_ff_data_q15_rise : delay_fast_ss_data_q15_rise)) - output_ramp / 2}
-.param delay_data_q15_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q15_fall : delay_lv_ss_data_q15_fall)
-+ : (fast_logic ? delay_fast_ff_data_q15_fall : delay_fast_ss_data_q15_fall)) - output_ramp / 2}
+.param delay_address_q_rise = {(lv_run ? (fast_logic ? delay_lv_ff_address_q_rise : delay_lv_ss_address_q_rise)
++ : (fast_logic ? delay_fast_ff_address_q_rise : delay_fast_ss_address_q_rise)) - output_ramp / 2}
+.param delay_address_q_fall = {(lv_run ? (fast_logic ? delay_lv_ff_address_q_fall : delay_lv_ss_address_q_fall)
++ : (fast_logic ? delay_fast_ff_address_q_fall : delay_fast_ss_address_q_fall)) - output_ramp / 2}
+.param delay_data_q_rise = {(lv_run ? (fast_logic ? delay_lv_ff_data_q_rise : delay_lv_ss_data_q_rise)
++ : (fast_logic ? delay_fast_ff_data_q_rise : delay_fast_ss_data_q_rise)) - output_ramp / 2}
+.param delay_data_q_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q_fall : delay_lv_ss_data_q_fall)
++ : (fast_logic ? delay_fast_ff_data_q_fall : delay_fast_ss_data_q_fall)) - output_ramp / 2}
+* A flop output rises and falls in one step, at the later edge of the slow set and the earlier
+* of the fast, so that each group switches at one time point.
+.param flop_delay_mode_q = {fast_logic ? min(delay_mode_q_rise, delay_mode_q_fall) : max(delay_mode_q_rise, delay_mode_q_fall)}
+.param flop_delay_address_q = {fast_logic ? min(delay_address_q_rise, delay_address_q_fall) : max(delay_address_q_rise, delay_address_q_fall)}
+.param flop_delay_data_q = {fast_logic ? min(delay_data_q_rise, delay_data_q_fall) : max(delay_data_q_rise, delay_data_q_fall)}
 
 * input pins, a standard-cell input and wire each
 cpin_clk clk vss 5f
@@ -186,47 +122,47 @@ abuffer_write_enable write_enable_c write_enable_d delay_write_enable
 abuffer_sense_start sense_start_c sense_start_d delay_sense_start
 .model delay_sense_start d_buffer rise_delay={delay_sense_start_rise} fall_delay={delay_sense_start_fall}
 abuffer_mode_q mode_q_c mode_q_d delay_mode_q
-.model delay_mode_q d_buffer rise_delay={delay_mode_q_rise} fall_delay={delay_mode_q_fall}
+.model delay_mode_q d_buffer rise_delay={flop_delay_mode_q} fall_delay={flop_delay_mode_q}
 abuffer_address_q0 address_q0_c address_q0_d delay_address_q0
-.model delay_address_q0 d_buffer rise_delay={delay_address_q0_rise} fall_delay={delay_address_q0_fall}
+.model delay_address_q0 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
 abuffer_address_q1 address_q1_c address_q1_d delay_address_q1
-.model delay_address_q1 d_buffer rise_delay={delay_address_q1_rise} fall_delay={delay_address_q1_fall}
+.model delay_address_q1 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
 abuffer_address_q2 address_q2_c address_q2_d delay_address_q2
-.model delay_address_q2 d_buffer rise_delay={delay_address_q2_rise} fall_delay={delay_address_q2_fall}
+.model delay_address_q2 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
 abuffer_address_q3 address_q3_c address_q3_d delay_address_q3
-.model delay_address_q3 d_buffer rise_delay={delay_address_q3_rise} fall_delay={delay_address_q3_fall}
+.model delay_address_q3 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
 abuffer_data_q0 data_q0_c data_q0_d delay_data_q0
-.model delay_data_q0 d_buffer rise_delay={delay_data_q0_rise} fall_delay={delay_data_q0_fall}
+.model delay_data_q0 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q1 data_q1_c data_q1_d delay_data_q1
-.model delay_data_q1 d_buffer rise_delay={delay_data_q1_rise} fall_delay={delay_data_q1_fall}
+.model delay_data_q1 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q2 data_q2_c data_q2_d delay_data_q2
-.model delay_data_q2 d_buffer rise_delay={delay_data_q2_rise} fall_delay={delay_data_q2_fall}
+.model delay_data_q2 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q3 data_q3_c data_q3_d delay_data_q3
-.model delay_data_q3 d_buffer rise_delay={delay_data_q3_rise} fall_delay={delay_data_q3_fall}
+.model delay_data_q3 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q4 data_q4_c data_q4_d delay_data_q4
-.model delay_data_q4 d_buffer rise_delay={delay_data_q4_rise} fall_delay={delay_data_q4_fall}
+.model delay_data_q4 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q5 data_q5_c data_q5_d delay_data_q5
-.model delay_data_q5 d_buffer rise_delay={delay_data_q5_rise} fall_delay={delay_data_q5_fall}
+.model delay_data_q5 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q6 data_q6_c data_q6_d delay_data_q6
-.model delay_data_q6 d_buffer rise_delay={delay_data_q6_rise} fall_delay={delay_data_q6_fall}
+.model delay_data_q6 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q7 data_q7_c data_q7_d delay_data_q7
-.model delay_data_q7 d_buffer rise_delay={delay_data_q7_rise} fall_delay={delay_data_q7_fall}
+.model delay_data_q7 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q8 data_q8_c data_q8_d delay_data_q8
-.model delay_data_q8 d_buffer rise_delay={delay_data_q8_rise} fall_delay={delay_data_q8_fall}
+.model delay_data_q8 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q9 data_q9_c data_q9_d delay_data_q9
-.model delay_data_q9 d_buffer rise_delay={delay_data_q9_rise} fall_delay={delay_data_q9_fall}
+.model delay_data_q9 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q10 data_q10_c data_q10_d delay_data_q10
-.model delay_data_q10 d_buffer rise_delay={delay_data_q10_rise} fall_delay={delay_data_q10_fall}
+.model delay_data_q10 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q11 data_q11_c data_q11_d delay_data_q11
-.model delay_data_q11 d_buffer rise_delay={delay_data_q11_rise} fall_delay={delay_data_q11_fall}
+.model delay_data_q11 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q12 data_q12_c data_q12_d delay_data_q12
-.model delay_data_q12 d_buffer rise_delay={delay_data_q12_rise} fall_delay={delay_data_q12_fall}
+.model delay_data_q12 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q13 data_q13_c data_q13_d delay_data_q13
-.model delay_data_q13 d_buffer rise_delay={delay_data_q13_rise} fall_delay={delay_data_q13_fall}
+.model delay_data_q13 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q14 data_q14_c data_q14_d delay_data_q14
-.model delay_data_q14 d_buffer rise_delay={delay_data_q14_rise} fall_delay={delay_data_q14_fall}
+.model delay_data_q14 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q15 data_q15_c data_q15_d delay_data_q15
-.model delay_data_q15 d_buffer rise_delay={delay_data_q15_rise} fall_delay={delay_data_q15_fall}
+.model delay_data_q15 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 
 abridge_out [precharge_n_d read_enable_d write_enable_d sense_start_d mode_q_d
 + address_q0_d address_q1_d address_q2_d address_q3_d

@@ -51,6 +51,10 @@
 .param delay_fast_ss_data_q14_fall = 1.565n
 .param delay_fast_ss_data_q15_rise = 1.644n
 .param delay_fast_ss_data_q15_fall = 1.568n
+.param delay_fast_ss_address_q_rise = 1.167n
+.param delay_fast_ss_address_q_fall = 1.082n
+.param delay_fast_ss_data_q_rise = 1.644n
+.param delay_fast_ss_data_q_fall = 1.568n
 * fast mode, faster of measure_fast_ff_n40C_1v95 and measure_fast_ff_100C_1v95
 .param delay_fast_ff_precharge_n_rise = 0.461n
 .param delay_fast_ff_precharge_n_fall = 0.456n
@@ -102,6 +106,10 @@
 .param delay_fast_ff_data_q14_fall = 0.501n
 .param delay_fast_ff_data_q15_rise = 0.503n
 .param delay_fast_ff_data_q15_fall = 0.503n
+.param delay_fast_ff_address_q_rise = 0.349n
+.param delay_fast_ff_address_q_fall = 0.347n
+.param delay_fast_ff_data_q_rise = 0.500n
+.param delay_fast_ff_data_q_fall = 0.501n
 * lv mode, slower of measure_lv_ss_n40C_1v40 and measure_lv_ss_100C_1v40
 .param delay_lv_ss_precharge_n_rise = 2.387n
 .param delay_lv_ss_precharge_n_fall = 2.436n
@@ -153,6 +161,10 @@
 .param delay_lv_ss_data_q14_fall = 2.671n
 .param delay_lv_ss_data_q15_rise = 2.909n
 .param delay_lv_ss_data_q15_fall = 2.675n
+.param delay_lv_ss_address_q_rise = 2.071n
+.param delay_lv_ss_address_q_fall = 1.821n
+.param delay_lv_ss_data_q_rise = 2.909n
+.param delay_lv_ss_data_q_fall = 2.675n
 * lv mode, faster of measure_lv_ff_n40C_1v65 and measure_lv_ff_100C_1v65
 .param delay_lv_ff_precharge_n_rise = 0.588n
 .param delay_lv_ff_precharge_n_fall = 0.579n
@@ -204,3 +216,7 @@
 .param delay_lv_ff_data_q14_fall = 0.648n
 .param delay_lv_ff_data_q15_rise = 0.646n
 .param delay_lv_ff_data_q15_fall = 0.650n
+.param delay_lv_ff_address_q_rise = 0.447n
+.param delay_lv_ff_address_q_fall = 0.450n
+.param delay_lv_ff_data_q_rise = 0.642n
+.param delay_lv_ff_data_q_fall = 0.647n

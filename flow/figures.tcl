@@ -90,6 +90,26 @@ foreach {mode corner kind names} $sets {
             lappend lines [format ".param delay_%s_%s_%s_%s = %.3fn" $mode $corner $node $edge $delay]
         }
     }
+
+    # Group bounds. Every distinct delay is a breakpoint of the macro runs, so the address and
+    # data bits each take their group's slowest delay at the slow corner and fastest at the fast.
+    foreach group {address_q data_q} {
+        foreach edge {rise fall} {
+            set delays {}
+            foreach output $outputs {
+                if {[string match "${group}\\\[*" $output]} {
+                    foreach session $sessions {
+                        lappend delays [value $session delay_${kind}_${edge}_$output]
+                    }
+                }
+            }
+            if {[llength $delays] == 0} {
+                error "no output of group $group"
+            }
+            lappend lines [format ".param delay_%s_%s_%s_%s = %.3fn" $mode $corner $group $edge \
+                [tcl::mathfunc::$kind {*}$delays]]
+        }
+    }
 }
 set file [open $spice_file w]
 puts $file [join $lines "\n"]

@@ -244,6 +244,26 @@ address by 0.10 ns at 1.4 V and sense_start comes 45 ps earlier than in attempt 
 supply_current stays at 185.55 uA (`signoff sim` of each on the extracted column). Two flow runs
 of the same sources gave the same timing file word for word.
 
+**The sign-off compared the timing view before the flow had written it.** The first clean-clone
+CI run of these changes stopped at once with "there is no file build/flow/sequencer_timing.spice",
+because signoff's rebuilt check does not wait for the benches. `make` now runs the flow into
+build/flow before the sign-off, and the flow bench runs it again in its own folder. Two runs in
+two folders, side by side, gave the same timing file and the same figures.
+
+**Per-output delays made every macro run a third longer.** The clean-clone CI run of commit
+e7145c1 signed off (SIGNOFF PASS) but took 3,110 s (51.8 min) and 346 CPU-minutes, over the
+45 minutes that a CI run may take on 8 cores; the spec rows alone took 2,945 s with 7 jobs. The
+macro runs' transient time had grown from about 510 s to about 675 s a run, because each of the
+25 outputs switched at its own time, rise and fall apart, and every dac_bridge ramp adds
+breakpoints to the transient. On the first 230 ns of macro_fast at tt, 1,786 time points with
+every output apart fell to 1,428 with the address and data bits in groups and to 1,206 with one
+delay for all (rendered deck of that run, ngspice alone). The address and data bits now take
+their group's bound, which differs from each bit's own delay by 19 ps at most, and each flop
+group (mode_q, address_q, data_q) switches at one delay for both edges, the later of the slow set
+and the earlier of the fast. The phase outputs keep their own rise and fall delays, which set the
+read timing and the lead over the address. The sign-off also runs one job more where the memory
+allows it (2.9 GB a job, 8 jobs on this machine, 8 macro runs at 2.64 GB each within its 24.7 GB).
+
 ## Sweeps outside CI
 
 **The crossings first ran on a library of their own.** benches/crossings.toml had copied the
