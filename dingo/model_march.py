@@ -1,6 +1,7 @@
 """Marches of the real-number model over corners and temperature, for make model-march."""
 
 import argparse
+import os
 import datetime
 import json
 import shutil
@@ -26,7 +27,7 @@ PLOT_CORNERS = ["ss", "tt"]
 PLOT_TEMPERATURES = [-40, 35, 125]
 # Supplies of the plot besides each corner's own vdd and vdd_lv, which the marches already give
 PLOT_SUPPLIES = [1.4, 1.5, 1.6, 1.62, 1.8, 1.98]
-JOBS = 2
+JOBS = max(1, min(6, (os.cpu_count() or 2) - 2))
 MODE_NAMES = {"fast": "fast", "lv": "low voltage"}
 
 BENCHES = """
