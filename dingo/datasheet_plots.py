@@ -97,7 +97,8 @@ def revision():
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
                              capture_output=True, text=True).stdout.strip()
     if changed:
-        return f"working tree of {commit.stdout.strip()} with changes to {', '.join(SOURCES)}"
+        paths = [line[3:] for line in changed.splitlines()]
+        return f"working tree of {commit.stdout.strip()} with changes to {', '.join(paths)}"
     return f"working tree of {commit.stdout.strip()}"
 
 
