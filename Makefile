@@ -53,7 +53,7 @@ crossings: all
 	python3 -m dingo.crossings
 
 # Marches of the real-number model at every corner from -40 to 125 C, on a copy of the working
-# tree, into doc/model_march.md and doc/model_access.png. Run by hand, not in CI (about 35
-# CPU-minutes with two jobs).
+# tree, into doc/model_march.md and doc/model_access.png. Run by hand, not in CI (about 45
+# CPU-minutes, up to 6 jobs).
 model-march: all
 	python3 -m dingo.model_march

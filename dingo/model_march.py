@@ -79,6 +79,7 @@ def supply_points(march_points):
 
 
 def run():
+    source = commit()
     snapshot()
     copied = datetime.datetime.now(datetime.timezone.utc).strftime("%H:%M UTC")
     started = cpu_seconds()
@@ -103,7 +104,7 @@ def run():
 
     results = {
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"),
-        "commit": f"{commit()}, working tree copied at {copied}",
+        "commit": f"{source}, working tree copied at {copied}",
         "command": "python3 -m dingo.model_march",
         "sweeps": [" ".join(march_words)] + [" ".join(words) for words in plot_words],
         "cpu_minutes": (cpu_seconds() - started) / 60,

@@ -81,7 +81,9 @@ cover is on the open list in signoff/pending.
      - Eight parallel macro runs at 2.5 GB each overrun the memory.
      - serious
      - CI runs ``signoff run`` with one job a core, no more than the memory
-       holds at 3.2 GB a job (7 jobs on the 8-CPU, 23 GiB machine).
+       holds at 2.9 GB a job (8 jobs on the 8-CPU machine with 24 GB free,
+       where 8 macro runs at 2.64 GB left about 3 GB in the CI run of
+       commit d2f9293).
      - Peak memory of each macro bench, in doc/design_notes.md.
    * - R8
      - precharge_n returned before rwl fell, so precharge fought every read
@@ -105,7 +107,10 @@ cover is on the open list in signoff/pending.
        write data now takes its own gated clock, the control buffers sit at
        the sequencer's pins, and the clock tree and pads are smaller
        (design notes).
-     - Pending with the flow.
+     - Goal macro_current_ua, the row supply_current plus the row
+       flow_sequencer_current from the flow bench's power report:
+       184.9 uA plus 58.9 uA, 243.8 uA, in the clean-clone CI run of
+       commit d2f9293.
    * - S1
      - The first read after a change to LV mode without reset raises
        sense_start with the new mode_q, and a tap mux that switches only
@@ -162,7 +167,9 @@ cover is on the open list in signoff/pending.
      - Rows flow_enable_lead_lv (flow bench, 1.4 V, slow Liberty, 5 % derate)
        and decoder_enable_margin (enable_delay bench at every corner's
        vdd_lv and both temperature ends), and the goal
-       enable_margin_over_lead_ns. The macro runs take the routed delays.
+       enable_margin_over_lead_ns: the enables trail the address by 0.104 ns
+       and the margin is 0.180 ns at worst, 0.284 ns in all, in the CI run of
+       commit d2f9293. The macro runs take the routed delays.
    * - S6
      - A reset during a write that clears the address asynchronously selects
        row 0 while the write is still enabled, and word 0 is overwritten.
@@ -211,17 +218,19 @@ cover is on the open list in signoff/pending.
        benches stop after the first read, which is all they measure. The
        predecoder fault now aims at a short decoder bench that checks every
        wordline one-hot at every corner.
-     - ``.ci/run`` on a clean clone of commit 3651363: 39.5 minutes and 272
-       CPU-minutes on 8 cores, with the compared runs in doc/design_notes.md;
-       the decoder bench and row decoder_onehot_errors, which catches the
-       fault in 30 s.
+     - ``.ci/run`` on a clean clone of commit d2f9293, with the model, the
+       flow and the sequencer's routed delays: 39.8 minutes and 295
+       CPU-minutes on 8 cores, with the compared runs in
+       doc/design_notes.md; the decoder bench and row
+       decoder_onehot_errors, which catches the fault at every corner.
    * - C4
      - Access was 3.56 ns at ss, -40 C, 1.62 V on the schematic, 0.44 ns
        inside the limit before extraction and before per-output sequencer
        delays.
      - moderate
-     - With the column extracted, access at ss, -40 C is 3.76 ns at 10 uA
-       and 3.88 ns at 9 uA. No time was taken out of tap 1: every 0.05 ns
+     - With the column extracted and the sequencer's routed delays, access
+       at ss, -40 C is 3.81 ns at 10 uA and 3.93 ns at 9 uA (CI run of
+       commit d2f9293). No time was taken out of tap 1: every 0.05 ns
        taken out of it costs 100 to 150 mV of the 0's mean at fs, 125 C,
        where read-path mismatch leaves the least margin. The 0 was made
        faster instead, with a wider read stack and a stronger wordline
@@ -234,8 +243,16 @@ cover is on the open list in signoff/pending.
        overstated.
      - moderate
      - Per-output delays from the flow's slow and fast timing, each through
-       its own digital buffer.
-     - Pending with the flow (corner_logic_delays in signoff/pending).
+       its own digital buffer. The ff corner takes the fast Liberty's delays
+       and every other corner the slow one's. The phase outputs keep their
+       own rise and fall delays. The address and data bits take their
+       group's bound (within 19 ps of each bit's own) and each flop group
+       switches at one delay for both edges, to keep the macro runs inside
+       the CI time (design notes).
+     - cells/sequencer_timing.spice, written by the flow bench and checked
+       against the committed copy by the sign-off's rebuilt check, feeds
+       every macro and column run. In the CI run of commit d2f9293,
+       macro_fast and macro_lv at ff ran with fast logic and 0 errors.
    * - C6
      - Nothing said that the macro has no feedback amplifier and no
        self-biased block, so that stability and start-up runs do not apply.

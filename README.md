@@ -14,6 +14,9 @@ no cell is ever half-selected. The macro must read and write with zero bit error
 
 Only the sense timing differs between the modes. mode must be 1 before vdd falls below 1.62 V.
 
+The datasheet for a chip team that integrates the macro, with its pins, timing, bias, results
+and plots, is doc/datasheet.md.
+
 ## Block diagram
 
 ```
@@ -63,70 +66,86 @@ applies.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 3651363 (2026-12-26), which ran
-`signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 7`
-(SIGNOFF OPEN, every open item on signoff/pending). Every bench that holds a column simulated the
-extracted drawn column, with the schematic decoder, delay line, reference and bridge buffers
-around it. The storage-core rows are on the schematic cell, as the specification asks. Worst
-means the worst over the row's corners and temperatures; mismatch rows use 30 samples a corner
-with fixed seeds.
+Figures from one `.ci/run` on a clean clone of commit d2f9293 (2026-12-26), which ran
+`signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 8`
+(SIGNOFF PASS). Every bench that holds a column simulated the extracted drawn column, with the
+schematic decoder, delay line, reference and bridge buffers around it, and the sequencer's
+routed delays. The storage-core rows are on the schematic cell, as the specification asks.
+Worst means the worst over the row's corners and temperatures; mismatch rows use 30 samples a
+corner with fixed seeds. The one stretch row that is missed, offset_sigma_stretch, is printed and
+listed on signoff/pending.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | macro_typical: march, checkerboard and inverse, fast mode | 0 errors | 0 errors | tt | macro, extracted columns |
 | macro_fast: the same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
 | macro_lv: the same, low-voltage mode, 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
-| access_time, clock to data out at 1.62 V | at most 4 ns | 3.76 ns | ss, -40 C | extracted column |
+| access_time, clock to data out at 1.62 V | at most 4 ns | 3.81 ns | ss, -40 C | extracted column |
 | offset_sigma, sense latch | at most 8 mV | 5.26 mV | ff, 125 C | extracted column |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.26 mV, missed, listed | ff, 125 C | extracted column |
-| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 485 mV | sf, 125 C | extracted column |
-| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 418 mV | ff, -40 C | extracted column |
+| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 487 mV | sf, 125 C | extracted column |
+| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 425 mV | sf, 125 C | extracted column |
 | hold SNM at 1.4 V, q low, mean / sigma | mean at least 180 mV | 516.1 / 12.2 mV | sf -40 C / sf -40 C | schematic cell |
 | hold SNM at 1.4 V, q high, mean / sigma | mean at least 180 mV | 518.0 / 8.9 mV | sf -40 C / fs 125 C | schematic cell |
 | write margin at 1.4 V, write 0, mean / sigma | mean at least 200 mV | 326.1 / 14.4 mV | fs 125 C / ss 125 C | schematic cell |
 | write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 324.6 / 14.4 mV | fs 125 C / sf 125 C | schematic cell |
 | retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
-| supply_current, read and write at 50 MHz, 1.8 V, 27 C | at most 250 uA | 185.5 uA | tt | macro, extracted columns |
+| supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 184.9 uA | tt | macro, extracted columns |
+| model_access, model against the extracted column | within 15 % | 1.3 % (model 2.121 ns, column 2.094 ns) | ff, 125 C | model and extracted column |
+| logic_bench, sequencer around the array model | 0 failures | 0 | | Icarus, RTL |
+| logic_reset, unknown outputs after reset | 0 outputs | 0 | | Icarus, RTL |
+| flow_setup_slack / flow_hold_slack, 5 % derate | at least 0 ns | 0.192 / 0.151 ns | ff_n40C_1v95, both | routed sequencer |
+| flow_violations | 0 | 0 | | routed sequencer |
 | column_area | reported | 659.7 um2 (6.0 by 109.95 um) | | drawn column |
-| model_access, logic_bench, logic_reset, flow rows | | not built yet, on signoff/pending | | |
 
 The project's own rows, in the same run:
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | offset_mean, kick included | within 60 mV | -6.5 mV | fs, 125 C | extracted column |
-| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 485 / 775 mV | sf 125 C / fs 125 C | extracted column |
-| rbl_one_lv / rbl_zero_lv | at least 100 mV | 418 / 878 mV | ff -40 C / fs 125 C | extracted column |
-| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.88 ns | ss, -40 C | extracted column |
-| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 487 / 427 mV | sf, 125 C | extracted column |
-| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 581 / 799 mV | fs, 125 C | extracted column |
-| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 51 / 46 mV | ff -40 C / sf -40 C | extracted column |
-| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.006 ns | ss and ff, -40 and 125 C | extracted column |
+| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 487 / 756 mV | sf 125 C / fs 125 C | extracted column |
+| rbl_one_lv / rbl_zero_lv | at least 100 mV | 425 / 878 mV | sf 125 C / fs 125 C | extracted column |
+| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.93 ns | ss, -40 C | extracted column |
+| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 480 / 427 mV | sf, 125 C | extracted column |
+| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 559 / 799 mV | fs, 125 C | extracted column |
+| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 53 / 46 mV | ff -40 C / sf -40 C | extracted column |
+| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.026 ns | ss and ff, -40 and 125 C | extracted column |
 | reset_write_errors | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | decoder_onehot_errors | 0 errors | 0 | all corners, -40 and 125 C | schematic decoder |
+| model_march_errors, the model's march in both modes | 0 errors | 0 | all corners, -40 and 125 C | model |
+| decoder_enable_margin, at the low-voltage supply | at least 0 ns | 0.180 ns | ff, 125 C, 1.6 V | schematic decoder |
+| flow_enable_lead_lv, enables ahead of address_q at 1.4 V | at most 0.17 ns | -0.104 ns (the enables trail) | ss_100C_1v40 | routed sequencer |
+| flow_sequencer_current, 50 MHz, tt_025C_1v80 | reported | 58.9 uA | | routed sequencer, power report |
 | column_zero_development (signoff/column.toml), rwl to vref - 100 mV | at most 0.4 ns | 0.14 ns | ss | extracted column alone |
 
-Margins, each the worst mean with the worst sigma over corners and temperatures, from the goals
-of the same run. The read margins take the smallest signal of each data value, ibias ends
-included, less the largest mean latch offset and five sigmas of the read path (30 samples at fs,
-125 C: 3.3 and 67.5 mV for a 1 and a 0 in fast mode, 2.5 and 36.7 mV in low-voltage mode) and
-the latch combined.
+Margins and sums, each from the goals of the same run. The margins take the worst mean with the
+worst sigma over corners and temperatures. The read margins take the smallest signal of each data
+value, ibias ends included, less the largest mean latch offset and five sigmas of the read path
+(30 samples at fs, 125 C: 3.3 and 71.9 mV for a 1 and a 0 in fast mode, 2.5 and 36.7 mV in
+low-voltage mode) and the latch combined.
 
 | Goal | Bound | Figure |
 |---|---|---|
 | Hold SNM, q low / q high, mean minus five sigma | at least 180 mV | 455.4 / 473.6 mV |
 | Write margin, write 0 / write 1, mean minus five sigma | at least 200 mV | 254.3 / 252.5 mV |
 | Retention voltage, q low / q high, mean plus five sigma | 500 mV stretch | 462.2 / 463.3 mV, met |
-| Read margin of a 1 / a 0, fast mode | at least 0 mV | 447.0 / 235.8 mV |
-| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 382.2 / 607.4 mV |
+| Read margin of a 1 / a 0, fast mode | at least 0 mV | 442.6 / 192.3 mV |
+| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 389.5 / 607.5 mV |
+| Macro current, transistors plus routed sequencer (design review R10) | at most 250 uA | 243.8 uA |
+| Access-enable margin less the enables' lead (second review S5) | at least 0 ns | 0.284 ns |
 
 The planted faults are caught in the same run: predecoder_alias by decoder_onehot_errors (32
-wrong wordline levels at every corner), and data_via_dropped, a via dropped in the drawn write
-driver, by LVS of the column. The drawn column is clean in the kit's KLayout deck and in Magic's
-full rules and matches its schematic in netgen (163 devices, 40 ports). The crossings of the
-specification's ranges, both ibias ends among them, are in doc/crossings.md and the cell-sizing
-sweeps in doc/cell_sizing.md.
+wrong wordline levels at every corner), delay_tap_capacitor_moved, the tap-1 capacitor of the
+delay line tied to the tap-2 node, by the model's march at fs, 125 C (288 wrong bits), and
+mode_load_access_only, mode_q loaded only at an access, by logic_bench (21 failures). The drawn
+column's own fault, data_via_dropped, a via dropped in the drawn write driver, is caught by LVS
+of the column. The drawn column is clean in the kit's KLayout deck and in Magic's full rules and
+matches its schematic in netgen (163 devices, 40 ports). The crossings of the specification's
+ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing sweeps in
+doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md. The commits
+after d2f9293 change only the model-march script's job count, the plot generator's captions, the wording of
+signoff/pending, and documents and plots made by runs that each document names.
 
 ## Running it
 
@@ -153,7 +172,7 @@ about 2 CPU-minutes), `make crossings` runs each block's shortest bench at the c
 the specification's ranges and at both ends of the ibias range (doc/crossings.md, about 23
 CPU-minutes), and `make model-march` runs March C- and the checkerboard march on the real-number
 model at every corner from -40 to 125 C in 15 C steps (doc/model_march.md and
-doc/model_access.png, about 35 CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws
+doc/model_access.png, about 45 CPU-minutes). `$PYTHON_EXE layout/plot_column.py` redraws
 doc/column_layout.png from the GDS, and `python3 -m dingo.datasheet_plots` the datasheet's read,
 butterfly and offset plots.
 

@@ -264,6 +264,45 @@ and the earlier of the fast. The phase outputs keep their own rise and fall dela
 read timing and the lead over the address. The sign-off also runs one job more where the memory
 allows it (2.9 GB a job, 8 jobs on this machine, 8 macro runs at 2.64 GB each within its 24.7 GB).
 
+**The whole CI now takes 40 minutes.** `.ci/run` on a clean clone of commit d2f9293, beside a
+copy of the shared folder, with an empty HOME on the 8-CPU machine, printed "CI time: 2385 s"
+(39.8 min) and used 295 CPU-minutes (17,312 s user and 360 s system under `/usr/bin/time -v`);
+its largest process took 2,638,764 KiB, and with 8 macro runs at once the machine kept about
+3 GB free. The spec rows took 2,204 s with 8 jobs and the three planted faults 90 s; `make` ran
+the flow once before the sign-off (about 1 min). Both configurations signed off (SIGNOFF PASS).
+The whole macro_fast run at tt took 11,248 time points with every output apart (the CI run of
+e7145c1), 10,020 with the bits in groups and 9,878 with one step per flop group (`signoff sim`
+of macro_fast at tt), and the run at ff, -40 C read with 0 errors in each case. A 2-core runner would need about
+150 minutes at this CPU time, over a 120-minute CI run; that stays open.
+
+## Real-number model
+
+The model bench (dingo/model.py) runs the periphery, the extracted column and the latch at its
+corner, fits the model's parameters and compares the model's access with its own one-read deck of
+the extracted column. Over the ten corner and temperature points the two agreed within 1.3 %
+(ff, 125 C) in the clean-clone CI run of commit d2f9293.
+
+**The array model read the previous word.** It took address_q at the rising edge of read_enable.
+In the logic bench that edge and the sequencer's address flops change in the same time step, and
+the array's process ran first, so every read returned the word of the read before (254 failures
+in `sh benches/icarus.sh ... sequencer_bench`). The macro avoids this with the access enable that
+a replica of the address path delays, so the array model now takes the row when its wordline
+rises, a decoder delay after read_enable, and the bench gives 0 failures.
+
+**The first leakage figure was settling charge.** Measured just after a step of rbl, the 15
+cells' leakage read 7.3 nA at tt, 27 C and 7.4 nA at fs, 125 C, nearly the same, because the
+junctions were still charging. The column deck now measures it first, 1.95 ns after a DC start:
+0.04 nA at tt, 27 C and about 0.85 nA at fs, 125 C, 1.4 V.
+
+**The low-voltage periphery run ended before sense enable at sf, -40 C.** Clock to sense_start
+(2.66 ns) plus tap 2 (3.38 ns) ran past the run's 6 ns window and the measure failed. The
+low-voltage window is now 9 ns.
+
+**A first planted model fault was not caught.** The delay line's mode select inverted, so that
+fast mode used tap 2 and low-voltage mode tap 1, still read every 0 at fs, 125 C in the model
+(tap 1 at 1.4 V left 281 mV of margin). The planted fault is now the tap-1 capacitor tied to the
+tap-2 node, which shortens tap 1 from 1.24 to 0.65 ns and gives 288 wrong bits there.
+
 ## Sweeps outside CI
 
 **The crossings first ran on a library of their own.** benches/crossings.toml had copied the
@@ -383,7 +422,8 @@ pays for it.
 **A macro run now needs 2.64 GB.** The drawn latch is fingered, so the extracted column holds
 175 transistors against the schematic's 163, and the capacitors add the rest. Seven runs in
 parallel take about 18.5 GB of the machine's 23 GiB; the Makefile runs one job a core, no more
-than the memory holds at 3.2 GB a job.
+than the memory holds at 2.9 GB a job (3.2 GB until the run of commit d2f9293, see the section on
+the sequencer after the flow).
 
 **The whole CI with the drawn column takes 40 minutes.** `.ci/run` on a clean clone of commit
 3651363, beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed

@@ -46,8 +46,8 @@ moves no read in the marches below.
 ## Results
 
 These figures come from one run of `python3 -m dingo.model_march` on 2026-12-26, commit
-a7d2434 with uncommitted changes, working tree copied at 04:56 UTC: the model, with block runs on the extracted column and the schematic
-periphery, 34.0 CPU-minutes (17.7 minutes with 2 jobs).
+0adb920, working tree copied at 07:23 UTC: the model, with block runs on the extracted column and the schematic
+periphery, 43.1 CPU-minutes (8.0 minutes with 6 jobs).
 Each point ran the checkerboard and its inverse and March C- at every address, in fast mode at
 the corner's vdd with tap 1 at 50 MHz and in low-voltage mode at its vdd_lv with tap 2 at 10 MHz.
 Errors are wrong bits. The margin is the smallest |rbl - vref - offset| at sense enable over every
@@ -215,10 +215,10 @@ runs at that supply, in low-voltage mode with tap 2 below 1.62 V and in fast mod
 The sweeps ran in build/model_march/tree, a copy of the working tree, so that edits to the
 shared tree could not reach a sweep halfway:
 
-    signoff sim build/model_march/march.toml model_march --corner tt,ss,ff,sf,fs --samples 0 -j 2 --out build/model_march/march --at temp=-40,-25,-10,5,20,35,50,65,80,95,110,125
-    signoff sim build/model_march/march.toml model_supply --corner tt --samples 0 -j 2 --out build/model_march/supply_1.4 --at vdd=1.4 --at temp=-40,35,125
-    signoff sim build/model_march/march.toml model_supply --corner ss --samples 0 -j 2 --out build/model_march/supply_1.5 --at vdd=1.5 --at temp=-40,35,125
-    signoff sim build/model_march/march.toml model_supply --corner ss,tt --samples 0 -j 2 --out build/model_march/supply_1.6 --at vdd=1.6 --at temp=-40,35,125
-    signoff sim build/model_march/march.toml model_supply --corner tt --samples 0 -j 2 --out build/model_march/supply_1.62 --at vdd=1.62 --at temp=-40,35,125
-    signoff sim build/model_march/march.toml model_supply --corner ss --samples 0 -j 2 --out build/model_march/supply_1.8 --at vdd=1.8 --at temp=-40,35,125
-    signoff sim build/model_march/march.toml model_supply --corner ss,tt --samples 0 -j 2 --out build/model_march/supply_1.98 --at vdd=1.98 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_march --corner tt,ss,ff,sf,fs --samples 0 -j 6 --out build/model_march/march --at temp=-40,-25,-10,5,20,35,50,65,80,95,110,125
+    signoff sim build/model_march/march.toml model_supply --corner tt --samples 0 -j 6 --out build/model_march/supply_1.4 --at vdd=1.4 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_supply --corner ss --samples 0 -j 6 --out build/model_march/supply_1.5 --at vdd=1.5 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_supply --corner ss,tt --samples 0 -j 6 --out build/model_march/supply_1.6 --at vdd=1.6 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_supply --corner tt --samples 0 -j 6 --out build/model_march/supply_1.62 --at vdd=1.62 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_supply --corner ss --samples 0 -j 6 --out build/model_march/supply_1.8 --at vdd=1.8 --at temp=-40,35,125
+    signoff sim build/model_march/march.toml model_supply --corner ss,tt --samples 0 -j 6 --out build/model_march/supply_1.98 --at vdd=1.98 --at temp=-40,35,125
