@@ -29,9 +29,8 @@ XP2 output middle vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 p
 * (sequencer_timing.spice, written by the flow with each output's load). The address and data
 * bits take their group's bound, the slowest bit at the slow corner and the fastest at the fast,
 * because every distinct delay adds breakpoints to the transient; the bits of a group differ by
-* 19 ps at most. The fast set serves the
-* ff corner, whose thin oxide is the only one thinner than typical (4.148 nm), and the slow set
-* every other corner. The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V,
+* 19 ps at most. The fast set serves the ff corner, whose thin oxide is the only one thinner
+* than typical (4.148 nm), and the slow set every other corner. The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V,
 * 0.247 ns at 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off
 * the delay.
 .param lv_run = {supply < 1.61 ? 1 : 0}

@@ -140,8 +140,9 @@ returns the wrong bit, as the circuit would.
 
 Two of its simplifications are on the optimistic side. The latch offset spread comes from
 Pelgrom's law on the input pair alone, about half of the circuit's own (2.68 mV against 5.26 mV from the offset bench), and a
-stored 0 pulls the modelled rbl lower than the circuit does (about 0.19 V against 0.36 V at
-sense enable at fs, 125 C). The model's marches therefore show larger margins than the
+stored 0 pulls the modelled rbl lower than the circuit does: at sense enable at fs, 125 C and
+1.62 V the model bench's model put it at 0.19 V, and the extracted column in rbl_fast at about
+0.38 V (vref less the 756 mV signal of a 0), both in the CI run named above. The model's marches therefore show larger margins than the
 transistor rows above.
 
 ## Results
@@ -219,7 +220,7 @@ decoder, delay line and reference are not drawn, so the macro's own outline is n
 ### Supply current
 
 At 1.8 V, 27 C and the typical corner, with read and write alternating at 50 MHz and
-checkerboard data, the transistors of the macro draw 184.9 uA and the routed sequencer
+checkerboard data, the transistors of the macro (extracted columns) draw 184.9 uA and the routed sequencer
 58.9 uA from its power report, 243.8 uA in all against the limit of 250 uA. The divider
 draws 20 uA of it at any clock rate. The delay-line bias comes into the ibias pin from outside
 and is not in the figure.
