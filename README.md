@@ -145,7 +145,7 @@ matches its schematic in netgen (163 devices, 40 ports). The crossings of the sp
 ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing sweeps in
 doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md. The commits
 after d2f9293 change only the model-march script's job count, the plot generator's captions, the wording of
-signoff/pending, and documents and plots made by runs that each document names.
+signoff/pending, one rewrapped comment in cells/periphery.spice, and documents and plots made by runs that each document names.
 
 ## Running it
 
