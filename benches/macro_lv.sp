@@ -7,10 +7,13 @@ vsupply vdd 0 {vdd_lv}
 vbias_rail bias_rail 0 {vdd_lv}
 ibias_source bias_rail ibias 10u
 
+* standby off
+rsleep sleep 0 300
+
 xbank clk reset_n enable write address0 address1 address2 address3
 + data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15
 + data_out0 data_out1 data_out2 data_out3 data_out4 data_out5 data_out6 data_out7 data_out8 data_out9 data_out10 data_out11 data_out12 data_out13 data_out14 data_out15
-+ mode ibias vdd 0 dingo_bank supply={vdd_lv}
++ mode sleep ibias vdd 0 dingo_bank supply={vdd_lv}
 
 * output loads
 cload0 data_out0 0 10f

@@ -9,7 +9,7 @@ ibias_source bias_rail ibias {ibias}
 
 xperiphery clk reset_n enable write address0 address1 address2 address3
 + data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15
-+ mode ibias
++ mode sleep ibias
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + precharge_n sense_enable vref
@@ -41,6 +41,7 @@ vaddress1 address1 0 0
 vaddress2 address2 0 0
 vaddress3 address3 0 0
 vmode mode 0 {mode_level*supply}
+vsleep sleep 0 0
 rdata0 data_in0 0 1
 rdata1 data_in1 0 1
 rdata2 data_in2 0 1

@@ -14,7 +14,7 @@ ibias_source bias_rail ibias {ibias}
 
 xperiphery clk reset_n enable write address0 address1 address2 address3
 + data_in0 data_in1 data_in2 data_in3 data_in4 data_in5 data_in6 data_in7 data_in8 data_in9 data_in10 data_in11 data_in12 data_in13 data_in14 data_in15
-+ mode ibias
++ mode sleep ibias
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + precharge_n sense_enable vref
@@ -71,7 +71,7 @@ XSEP vdd sense_enable vdd vdd sky130_fd_pr__pfet_01v8 w=29.4 l=0.15 ad=8.53 as=8
 
 * pins, through the source impedance of a driving cell
 * The including deck gives the sources behind clk, reset_n, enable, write, address0, address1,
-* address3, data_in0, data_in1 and mode. The other inputs stay low.
+* address3, data_in0, data_in1 and mode. The other inputs stay low, sleep among them.
 .param edge = 1e-10
 vlow low_source 0 0
 rclk clk_source clk 300
@@ -84,6 +84,7 @@ raddress3 address3_source address3 300
 rdata_in0 data_in0_source data_in0 300
 rdata_in1 data_in1_source data_in1 300
 rmode mode_source mode 300
+rsleep low_source sleep 300
 raddress2 low_source address2 300
 rdata_in2 low_source data_in2 300
 rdata_in3 low_source data_in3 300

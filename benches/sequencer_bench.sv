@@ -24,6 +24,7 @@ module sequencer_bench;
     logic [3:0]  address = 4'd0;
     logic [15:0] data_in = 16'd0;
     logic        mode = 1'b0;
+    logic        sleep = 1'b0;
 
     // sequencer to array
     logic        precharge_n;

@@ -12,6 +12,7 @@ module sequencer_reset;
     logic [3:0]  address = 4'd0;
     logic [15:0] data_in = 16'd0;
     logic        mode = 1'b0;
+    logic        sleep = 1'b0;
 
     logic        precharge_n;
     logic        read_enable;

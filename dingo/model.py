@@ -264,7 +264,7 @@ def testbench(mode, program):
 
 module model_bench;
     localparam real period_ns = {mode.period_ns};
-    logic clk = 1'b0, reset_n = 1'b0, enable = 1'b0, write = 1'b0, mode = 1'b{mode.mode_pin};
+    logic clk = 1'b0, reset_n = 1'b0, enable = 1'b0, write = 1'b0, mode = 1'b{mode.mode_pin}, sleep = 1'b0;
     logic [3:0] address = 4'd0;
     logic [15:0] data_in = 16'h0000;
     logic [15:0] data_out;

@@ -11,6 +11,7 @@ module activity_tb;
     logic [3:0]  address = 4'd0;
     logic [15:0] data_in = 16'd0;
     logic        mode = 1'b0;
+    logic        sleep = 1'b0;
     logic        precharge_n, read_enable, write_enable, sense_start, mode_q;
     logic [3:0]  address_q;
     logic [15:0] data_q;

@@ -226,6 +226,7 @@ module dingo_bank_model #(
     input  logic [3:0]  address,
     input  logic [15:0] data_in,
     input  logic        mode,
+    input  logic        sleep,
     output logic [15:0] data_out
 );
 
@@ -245,6 +246,7 @@ module dingo_bank_model #(
         .address(address),
         .data_in(data_in),
         .mode(mode),
+        .sleep(sleep),
         .precharge_n(precharge_n_seq),
         .read_enable(read_enable_seq),
         .write_enable(write_enable_seq),

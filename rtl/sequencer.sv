@@ -12,6 +12,7 @@ module sequencer (
     input  logic [3:0]  address,
     input  logic [15:0] data_in,
     input  logic        mode,
+    input  logic        sleep,
     output logic        precharge_n,
     output logic        read_enable,
     output logic        write_enable,
@@ -36,10 +37,10 @@ module sequencer (
     end
 
     // precharge_n is high, precharge off, for the read phase only
-    assign read_enable  = clk & read_gate;
-    assign sense_start  = clk & read_gate;
-    assign precharge_n  = clk & read_gate;
-    assign write_enable = clk & write_gate;
+    assign read_enable  = clk & read_gate & ~sleep;
+    assign sense_start  = clk & read_gate & ~sleep;
+    assign precharge_n  = clk & read_gate & ~sleep;
+    assign write_enable = clk & write_gate & ~sleep;
 
     // Mode loads at every clock edge during reset as well as at each access, so the first read
     // after reset already uses the low-voltage tap when mode is held at 1.

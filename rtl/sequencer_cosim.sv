@@ -3,21 +3,21 @@
 // reversed here and node[i] is the i-th node in the netlist.
 
 module sequencer_cosim (
-    input  logic [24:0] pins_in,
+    input  logic [25:0] pins_in,
     output logic [24:0] pins_out
 );
 
-    logic [24:0] node_in;
+    logic [25:0] node_in;
     logic [24:0] node_out;
 
     always_comb begin
-        for (int i = 0; i < 25; i++) begin
-            node_in[i]       = pins_in[24 - i];
+        for (int i = 0; i < 26; i++)
+            node_in[i] = pins_in[25 - i];
+        for (int i = 0; i < 25; i++)
             pins_out[24 - i] = node_out[i];
-        end
     end
 
-    // clk reset_n enable write address0..3 data_in0..15 mode
+    // clk reset_n enable write address0..3 data_in0..15 mode sleep
     logic [3:0]  address;
     logic [15:0] data_in;
 
@@ -44,6 +44,7 @@ module sequencer_cosim (
         .address      (address),
         .data_in      (data_in),
         .mode         (node_in[24]),
+        .sleep        (node_in[25]),
         .precharge_n  (precharge_n),
         .read_enable  (read_enable),
         .write_enable (write_enable),
