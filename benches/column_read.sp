@@ -23,7 +23,7 @@ XRWL 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 ad=7.308 as=7.308 pd=51.0 
 
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ precharge_n sense_enable vref data data_out rbl vdd vss column
++ precharge_n sense_enable vref data data_out rbl vdd vdd vss column
 cload data_out 0 10f
 
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd}

@@ -12,7 +12,7 @@ xreference vref vdd 0 reference
 * capacitance.
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ precharge_n 0 vref 0 data_out rbl vdd 0 column
++ precharge_n 0 vref 0 data_out rbl vdd vdd 0 column
 cload data_out 0 10f
 vprecharge precharge_n 0 {supply}
 vrwl0 rwl0 0 pwl(0 0 2.0n 0 2.1n {supply} 3.65n {supply} 3.75n 0)

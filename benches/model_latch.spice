@@ -12,10 +12,10 @@ xreference vref vdd vss reference
 * columns, every wordline low
 xcola 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ precharge_n sense_enable vref data data_out_a rbl_a vdd vss column
++ precharge_n sense_enable vref data data_out_a rbl_a vdd vdd vss column
 xcolb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ precharge_n sense_enable vref data data_out_b rbl_b vdd vss column
++ precharge_n sense_enable vref data data_out_b rbl_b vdd vdd vss column
 cload_a data_out_a 0 10f
 cload_b data_out_b 0 10f
 

@@ -9,7 +9,7 @@ xreference vref vdd vss reference
 * column, every wordline held low
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ precharge_n sense_enable vref data data_out rbl vdd vss column
++ precharge_n sense_enable vref data data_out rbl vdd vdd vss column
 cload data_out 0 10f
 
 * control inputs, precharge off throughout

@@ -23,10 +23,10 @@ xperiphery clk reset_n enable write address0 address1 address2 address3
 
 xcol0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n sense_enable vref data_q0 data_out0 rbl0 vdd 0 column
++ precharge_n sense_enable vref data_q0 data_out0 rbl0 vdd vdd 0 column
 xcol1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n sense_enable vref data_q1 data_out1 rbl1 vdd 0 column
++ precharge_n sense_enable vref data_q1 data_out1 rbl1 vdd vdd 0 column
 cload0 data_out0 0 10f
 cload1 data_out1 0 10f
 

@@ -7,7 +7,7 @@
 
 .subckt column wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n sense_enable vref data data_out rbl vdd vss
++ precharge_n sense_enable vref data data_out rbl vdd vdd_switched vss
 
 * cells
 xcell0 wwl0 rwl0 wbl wblb rbl vdd vss bitcell
@@ -28,8 +28,10 @@ xcell14 wwl14 rwl14 wbl wblb rbl vdd vss bitcell
 xcell15 wwl15 rwl15 wbl wblb rbl vdd vss bitcell
 
 * periphery
+* The latch and the write driver run from vdd_switched, which is cut in standby, while their
+* n-well stays on vdd with the cells. The precharge stays on vdd and is held off in standby.
 xprecharge precharge_n rbl vdd precharge
-xwrite data wbl wblb vdd vss write_driver
-xlatch sense_enable rbl vref data_out vdd vss sense_latch
+xwrite data wbl wblb vdd vdd_switched vss write_driver
+xlatch sense_enable rbl vref data_out vdd vdd_switched vss sense_latch
 .ends column
 
