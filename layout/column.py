@@ -23,6 +23,7 @@ IMPLANT = 0.125
 # met2 tracks, centre x
 TRACK = {"vss": 0.5, "wbl": 1.5, "data": 2.25, "vdd": 3.0, "wblb": 4.5, "rbl": 5.5}
 TRACK_WIDTH = 0.28
+SWITCHED_LANE = 4.23     # vdd_switched on met2 from under the vref line into the write driver
 
 # sense latch
 LINE = 0.26              # met1 lines in the channels
@@ -319,11 +320,12 @@ def sense_latch(library):
 
     # SR latch and output inverter pfets
     row_b = next_row(row_a + 0.84, gate_band("n", 3), drain_band(3))
-    reset_p = draw.devices("p", 0.315, row_b, 0.84, ["vdd", "qb", "vdd", "qb"],
+    reset_p = draw.devices("p", 0.315, row_b, 0.84, ["vdd_switched", "qb", "vdd_switched", "qb"],
                          [(0.15, "out_ref"), (0.15, "out_ref"), (0.15, "q")])
-    set_p = draw.devices("p", 2.195, row_b, 0.84, ["vdd", "q", "vdd", "q"],
+    set_p = draw.devices("p", 2.195, row_b, 0.84, ["vdd_switched", "q", "vdd_switched", "q"],
                        [(0.15, "out_rbl"), (0.15, "out_rbl"), (0.15, "qb")])
-    out_p = draw.devices("p", 4.075, row_b, 0.84, ["vdd", "data_out", "vdd", "data_out"],
+    out_p = draw.devices("p", 4.075, row_b, 0.84,
+                       ["vdd_switched", "data_out", "vdd_switched", "data_out"],
                        [(0.15, "qb"), (0.15, "qb"), (0.15, "qb")])
 
     # their sources and drains below
@@ -355,13 +357,13 @@ def sense_latch(library):
 
     # reset pfets: mid_ref and out_ref on the left, mirrored on the right
     row_c = next_row(row_b + 0.84, gate_band("p", 3), drain_band(3))
-    reset_ref = draw.devices("p", 1.105, row_c, 0.42, ["mid_ref", "vdd", "out_ref"],
+    reset_ref = draw.devices("p", 1.105, row_c, 0.42, ["mid_ref", "vdd_switched", "out_ref"],
                            [(0.15, "sense_enable"), (0.15, "sense_enable")])
-    reset_rbl = draw.devices("p", 3.725, row_c, 0.42, ["out_rbl", "vdd", "mid_rbl"],
+    reset_rbl = draw.devices("p", 3.725, row_c, 0.42, ["out_rbl", "vdd_switched", "mid_rbl"],
                            [(0.15, "sense_enable"), (0.15, "sense_enable")])
-    contacts = draw.tap("n", 2.795, row_c, 3.205, row_c + 0.42)
-    draw.mcon(*contacts[0])
-    draw.padded_via(*contacts[0])
+    well_tap = draw.tap("n", 2.795, row_c, 3.205, row_c + 0.42)[0]
+    draw.mcon(*well_tap)
+    draw.padded_via(*well_tap)
 
     # out nodes lowest, so that their lanes end below the mid lanes at the same x
     c1, c2, c3 = drains(row_c, 3, -1)
@@ -384,11 +386,18 @@ def sense_latch(library):
 
     # regenerative pfets over the regenerative nfets, gates shared
     row_d = next_row(row_c + 0.42, gate_band("p", 1), drain_band(1))
-    load_ref = draw.devices("p", 1.985, row_d, 1.0, ["out_ref", "vdd"], [(0.3, "out_rbl")])
-    load_rbl = draw.devices("p", 3.135, row_d, 1.0, ["vdd", "out_rbl"], [(0.3, "out_ref")])
+    load_ref = draw.devices("p", 1.985, row_d, 1.0, ["out_ref", "vdd_switched"],
+                          [(0.3, "out_rbl")])
+    load_rbl = draw.devices("p", 3.135, row_d, 1.0, ["vdd_switched", "out_rbl"],
+                          [(0.3, "out_ref")])
+
+    # The vdd track carries vdd to the well tap here, so the load sources reach vdd_switched on
+    # the shield instead. The line reaches as far past out_ref's li on the left as past
+    # out_rbl's on the right, so that both sides of the latch see it alike.
     d1 = drains(row_d, 1, -1)[0]
     draw.channel(d1, mcons=[draw.drain(load_ref, 1, d1), draw.drain(load_rbl, 0, d1)],
-              vias=[vdd])
+              vias=[4.96])
+    draw.rect("met1", 1.8, d1 - LINE / 2, 2.6, d1 + LINE / 2)
 
     # The two cross-coupling contacts sit 0.44 apart in the gap, the lower one 0.235 clear of
     # the pfets' diffusion and the upper one clear of the nfets' contacts by the li spacing.
@@ -434,7 +443,7 @@ def sense_latch(library):
     draw.npc(1.535, 4.465, f3, f4)
 
     # Both mid lanes keep a static neighbour on their outer side: the vdd track for mid_ref and
-    # a vdd shield for mid_rbl, which also screens rbl.
+    # a shield on vdd_switched for mid_rbl, which also screens rbl.
     draw.lane(3.75, c1, f2)
     draw.lane(4.28, c1, f1)
     draw.lane(4.96, c2, f2)
@@ -511,6 +520,14 @@ def sense_latch(library):
         draw.rect("met3", 0, y - 0.2, WIDTH, y + 0.2)
         draw.pin(name, "met3", 0, y - 0.2, WIDTH, y + 0.2)
 
+    # vdd_switched up to the write driver, on met3 over the vdd track, which screens it from the
+    # latch, and on met2 across the vref and sense_enable lines
+    riser_y, crossing_y = snap((b3 + c2) / 2), vref_y - 0.2 - 0.3 - 0.165
+    draw.via2(vdd, riser_y, narrow=True)
+    draw.rect("met3", vdd - 0.15, riser_y - 0.165, vdd + 0.15, crossing_y + 0.165)
+    draw.rect("met3", vdd - 0.15, crossing_y - 0.165, SWITCHED_LANE + 0.165, crossing_y + 0.165)
+    draw.via2(SWITCHED_LANE, crossing_y, narrow=True)
+
     height = snap(p2 + 0.4)
 
     # implants and wells, full width so that the columns abut; the lower well's edges sit in
@@ -533,8 +550,15 @@ def sense_latch(library):
     draw.rect("nwell", 0, row_j - 0.66, WIDTH, row_j + 0.84 + 0.23)
 
     # the column's met2 tracks, data only passing through
-    for name in ("vss", "data", "vdd", "rbl"):
+    for name in ("vss", "data", "rbl"):
         draw.track(name, 0, height)
+
+    # The vdd track's lower end is vdd_switched, which enters at the bottom edge, up to the reset
+    # pfets' line. vdd comes down from the cells to the well tap.
+    draw.track("vdd", 0, c2 + 0.16)
+    draw.track("vdd", well_tap[1] - 0.16, height)
+    draw.rect("met2", SWITCHED_LANE - LANE / 2, crossing_y - 0.185,
+              SWITCHED_LANE + LANE / 2, height)
     for name in ("vss", "vdd", "rbl"):
         x = TRACK[name]
         draw.pin(name, "met2", x - TRACK_WIDTH / 2, height - 0.5, x + TRACK_WIDTH / 2, height)
@@ -715,17 +739,30 @@ def write_driver(library):
     vss_y = n_bottom + 0.18
     _, _, _, p_rows = strips["wbl"]
     vdd_y = p_rows[1][-1]
+    switched_y = p_rows[1][3]
     draw.line("met1", vss_y, 0.3)
     draw.line("met1", vdd_y, 0.3)
     draw.via(TRACK["vss"], vss_y)
     draw.via(TRACK["vdd"], vdd_y)
 
-    # supplies
+    # supplies: n sources on the vss rail, p sources on a vdd_switched line below the vdd rail,
+    # which holds only the well tap
     for name, side in (("wbl", 1), ("input", 1), ("wblb", 0)):
         x, _, n_rows, p_rows = strips[name]
         draw.mcon(x[side], n_rows[side][0])
-        draw.rect("li", x[side] - 0.085, p_rows[side][-1], x[side] + 0.085, vdd_y + 0.165)
-        draw.mcon(x[side], vdd_y)
+        draw.rect("li", x[side] - 0.085, p_rows[side][0], x[side] + 0.085, switched_y + 0.165)
+        draw.mcon(x[side], switched_y)
+    draw.rect("met1", strips["wbl"][0][1] - 0.145, switched_y - 0.13,
+              strips["wblb"][0][0] + 0.145, switched_y + 0.13)
+
+    # vdd_switched from the latch, stepping left off the wblb track before it starts
+    lane_x, step_y = TRACK["vdd"] + 0.75, 0.6
+    draw.via(lane_x, switched_y)
+    draw.rect("met2", SWITCHED_LANE - LANE / 2, 0, SWITCHED_LANE + LANE / 2, step_y + 0.14)
+    draw.rect("met2", lane_x - TRACK_WIDTH / 2, step_y - 0.14, SWITCHED_LANE + TRACK_WIDTH / 2,
+              step_y + 0.14)
+    draw.rect("met2", lane_x - TRACK_WIDTH / 2, step_y - 0.14, lane_x + TRACK_WIDTH / 2,
+              switched_y + 0.16)
 
     # taps
     tap_x = 0.85
@@ -777,7 +814,7 @@ def write_driver(library):
 
 def precharge(library):
     """rbl precharge pfet at the top of the column"""
-    PRECHARGE = (1.0, 0.15)     # XPRE
+    PRECHARGE = (1.0, 0.25)     # XPRE
 
     cell = gdstk.Cell("precharge")
     draw = Drawing(cell)
@@ -837,8 +874,8 @@ def column(library):
                 if polygon.datatype == 16 and polygon.layer == label.layer and \
                         polygon.contain(label.origin):
                     cell.add(polygon.copy())
-    x = TRACK["data"]
-    draw.pin("data", "met2", x - TRACK_WIDTH / 2, 0, x + TRACK_WIDTH / 2, 0.5)
+    for name, x in (("data", TRACK["data"]), ("vdd_switched", TRACK["vdd"])):
+        draw.pin(name, "met2", x - TRACK_WIDTH / 2, 0, x + TRACK_WIDTH / 2, 0.5)
 
     driver, height = write_driver(library)
     cell.add(gdstk.Reference(driver, (0, y)))
