@@ -5,7 +5,7 @@ BUILD := build/rtl
 GDS := build/gds/column.gds
 TIMING := build/flow/sequencer_timing.spice
 
-.PHONY: all test clean
+.PHONY: all test clean march
 all: $(BUILD)/sequencer.so $(GDS) $(TIMING)
 
 # vlnggen takes its output name from a .v source only, so the .sv sources come out as a bare
@@ -37,6 +37,22 @@ test: all
 	python3 -m pytest -q
 	signoff run signoff/column.toml -j 3
 	signoff run signoff/dingo_bank.toml -j $(JOBS)
+
+# The first run to try: the march on the whole macro at the typical corner, 27 C, on one core
+# (about 10 minutes). signoff prints its table only at the end, so the deck's own progress lines
+# are shown as they come.
+MARCH := build/march
+march: all
+	@rm -rf $(MARCH)
+	@echo "macro_fast at tt, 27 C: building the netlist and the extracted column"
+	@signoff sim signoff/dingo_bank.toml macro_fast --corner tt --at temp=27 -j 1 --out $(MARCH) & pid=$$!; \
+	shown=""; \
+	while kill -0 $$pid 2>/dev/null; do \
+		sleep 10; \
+		line=$$(grep -h "^simulated" $(MARCH)/spec/macro_fast/*/run.log 2>/dev/null | tail -n 1); \
+		if [ -n "$$line" ] && [ "$$line" != "$$shown" ]; then echo "macro_fast at tt, 27 C: $$line"; shown=$$line; fi; \
+	done; \
+	wait $$pid
 
 clean:
 	rm -rf $(BUILD) build/gds build/flow

@@ -42,9 +42,25 @@ cload15 data_out15 0 10f
 .tran 0.1n {stimulus_stop} 0 10n
 
 .control
-run
-rusage totiter traniter tranpoints trantime
 .include $ROOT/tests/cases/march_lv_expected.spice
+
+* A progress line at each tenth of the run, which `make march` shows while it runs
+let run_length = sample_time[read_count - 1]
+let checkpoint = run_length / 10
+stop when time > $&checkpoint
+run
+repeat 9
+  let reached_ns = floor(1e9 * checkpoint)
+  let length_ns = floor(1e9 * run_length)
+  echo simulated $&reached_ns of $&length_ns ns
+  delete all
+  let checkpoint = checkpoint + run_length / 10
+  if checkpoint < run_length
+    stop when time > $&checkpoint
+  end
+  resume
+end
+rusage totiter traniter tranpoints trantime
 let half = @vsupply[dc] / 2
 
 * wrong bits over every read
