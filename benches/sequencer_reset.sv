@@ -6,7 +6,7 @@ module sequencer_reset;
     localparam real PERIOD = 20.0;
 
     logic        clk = 1'b0;
-    logic        reset_n = 1'b0;
+    logic        reset_n = 1'b1;
     logic        enable = 1'b0;
     logic        write = 1'b0;
     logic [3:0]  address = 4'd0;
@@ -55,8 +55,10 @@ module sequencer_reset;
     endtask
 
     initial begin
-        // Reset from time 0, clock still low: the four enables are gated by the clock and
-        // the reset latch, so they must be known before the first edge.
+        // Reset from power-up, clock still low: the four enables are gated by the clock and the
+        // run flop, so they must be known before the first edge. reset_n falls 1 ps after time 0,
+        // since a level that a variable starts at is no edge, and the run flop clears on an edge.
+        #0.001 reset_n = 1'b0;
         #1;
         check("under reset, before any clock edge", 4);
 

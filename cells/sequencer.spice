@@ -12,14 +12,15 @@
 + data_q0_a data_q1_a data_q2_a data_q3_a data_q4_a data_q5_a data_q6_a data_q7_a data_q8_a data_q9_a data_q10_a data_q11_a data_q12_a data_q13_a data_q14_a data_q15_a
 + vss params: supply=0
 
-* Each sequencer output takes its clock-to-output delay from the routed sequencer
-* (sequencer_timing.spice, written by the flow with each output's load). The address and data
-* bits take their group's bound, the slowest bit at the slow corner and the fastest at the fast,
-* because every distinct delay adds breakpoints to the transient; the bits of a group differ by
-* 19 ps at most. The fast set serves the ff corner, whose thin oxide is the only one thinner
-* than typical (4.148 nm), and the slow set every other corner. The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V,
-* 0.247 ns at 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off
-* the delay.
+* Each sequencer output takes its delay from the routed sequencer (sequencer_timing.spice, written
+* by the flow with each output's load), counted from the clk edge that moves it. address_q counts
+* from the falling edge, where the macro runs move the address pins, and moves once its latch has
+* opened. The address and data bits take their group's bound, the slowest bit at the slow corner
+* and the fastest at the fast, because every distinct delay adds breakpoints to the transient;
+* the bits of a group differ by 20 ps at most. The fast set serves the ff corner, whose thin
+* oxide is the only one thinner than typical (4.148 nm), and the slow set every other corner.
+* The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V, 0.247 ns at
+* 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off the delay.
 .param lv_run = {supply < 1.61 ? 1 : 0}
 .param fast_logic = {sw_tox_lv_corner < 4.1e-9 ? 1 : 0}
 .param output_ramp = {lv_run ? 0.412n : 0.233n}
@@ -51,10 +52,10 @@
 + : (fast_logic ? delay_fast_ff_data_q_rise : delay_fast_ss_data_q_rise)) - output_ramp / 2}
 .param delay_data_q_fall = {(lv_run ? (fast_logic ? delay_lv_ff_data_q_fall : delay_lv_ss_data_q_fall)
 + : (fast_logic ? delay_fast_ff_data_q_fall : delay_fast_ss_data_q_fall)) - output_ramp / 2}
-* A flop output rises and falls in one step, at the later edge of the slow set and the earlier
-* of the fast, so that each group switches at one time point.
+* A flop or latch output rises and falls in one step, at the later edge of the slow set and the
+* earlier of the fast, so that each group switches at one time point.
 .param flop_delay_mode_q = {fast_logic ? min(delay_mode_q_rise, delay_mode_q_fall) : max(delay_mode_q_rise, delay_mode_q_fall)}
-.param flop_delay_address_q = {fast_logic ? min(delay_address_q_rise, delay_address_q_fall) : max(delay_address_q_rise, delay_address_q_fall)}
+.param latch_delay_address_q = {fast_logic ? min(delay_address_q_rise, delay_address_q_fall) : max(delay_address_q_rise, delay_address_q_fall)}
 .param flop_delay_data_q = {fast_logic ? min(delay_data_q_rise, delay_data_q_fall) : max(delay_data_q_rise, delay_data_q_fall)}
 
 * input pins, a standard-cell input and wire each
@@ -111,13 +112,13 @@ abuffer_sense_start sense_start_c sense_start_d delay_sense_start
 abuffer_mode_q mode_q_c mode_q_d delay_mode_q
 .model delay_mode_q d_buffer rise_delay={flop_delay_mode_q} fall_delay={flop_delay_mode_q}
 abuffer_address_q0 address_q0_c address_q0_d delay_address_q0
-.model delay_address_q0 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
+.model delay_address_q0 d_buffer rise_delay={latch_delay_address_q} fall_delay={latch_delay_address_q}
 abuffer_address_q1 address_q1_c address_q1_d delay_address_q1
-.model delay_address_q1 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
+.model delay_address_q1 d_buffer rise_delay={latch_delay_address_q} fall_delay={latch_delay_address_q}
 abuffer_address_q2 address_q2_c address_q2_d delay_address_q2
-.model delay_address_q2 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
+.model delay_address_q2 d_buffer rise_delay={latch_delay_address_q} fall_delay={latch_delay_address_q}
 abuffer_address_q3 address_q3_c address_q3_d delay_address_q3
-.model delay_address_q3 d_buffer rise_delay={flop_delay_address_q} fall_delay={flop_delay_address_q}
+.model delay_address_q3 d_buffer rise_delay={latch_delay_address_q} fall_delay={latch_delay_address_q}
 abuffer_data_q0 data_q0_c data_q0_d delay_data_q0
 .model delay_data_q0 d_buffer rise_delay={flop_delay_data_q} fall_delay={flop_delay_data_q}
 abuffer_data_q1 data_q1_c data_q1_d delay_data_q1

@@ -41,9 +41,10 @@ export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -apply_ndr none -no_insertion_delay -dont_use_dummy_load \
     -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4
 
-# Root buffer bypass, phase output padding and the data clock gate's size, after the tree. The
-# pad stages after each AND gate put the enables behind the address at 1.4 V (flow/timing.tcl).
+# Root buffer bypass, the clock gates' size and clock, the write enable's padding and the address
+# latches' clock, after the tree (flow/post_cts.tcl)
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
-export PHASE_PAD_STAGES = read_gate 4 write_gate 5
-export PHASE_DRIVE_CELL = sky130_fd_sc_hd__buf_2
-export PHASE_PAD_CELL = sky130_fd_sc_hd__buf_1
+export WRITE_PAD_STAGES = 3
+export ADDRESS_CLOCK_STAGES = 5
+export WRITE_DRIVE_CELL = sky130_fd_sc_hd__buf_2
+export PAD_CELL = sky130_fd_sc_hd__buf_1

@@ -34,22 +34,57 @@ proc figure {name value} {
     puts [format "%s = %.3f" $name $value]
 }
 
-# slack, worst over the slow and fast corners
+# slack of each session and of each path group, worst over the slow and fast corners
+set checks {check_fast_ss_n40C_1v60 check_fast_ss_100C_1v60 check_fast_ff_n40C_1v95
+            check_lv_ss_n40C_1v40 check_lv_ss_100C_1v40 check_lv_ff_n40C_1v65 check_lv_ff_100C_1v65}
 set setup {}
 set hold {}
-foreach name {check_fast_ss_n40C_1v60 check_fast_ss_100C_1v60 check_fast_ff_n40C_1v95
-              check_lv_ss_n40C_1v40 check_lv_ss_100C_1v40} {
+set groups [dict create]
+foreach name $checks {
     set session [load_session $name]
     lappend setup [value $session setup_slack_ns]
     lappend hold [value $session hold_slack_ns]
     figure setup_slack_[string range $name 6 end]_ns [value $session setup_slack_ns]
     figure hold_slack_[string range $name 6 end]_ns [value $session hold_slack_ns]
+    dict for {key slack} $session {
+        if {[regexp {^(setup|hold)_slack_(.+)_ns$} $key -> kind group]} {
+            dict lappend groups ${kind}_slack_${group}_ns $slack
+        }
+    }
+}
+foreach key {setup_slack_clk_ns hold_slack_clk_ns setup_slack_gated_clock_ns hold_slack_gated_clock_ns
+             setup_slack_read_enable_pin_ns hold_slack_read_enable_pin_ns
+             setup_slack_write_enable_pin_ns hold_slack_write_enable_pin_ns} {
+    if {![dict exists $groups $key] || [llength [dict get $groups $key]] != [llength $checks]} {
+        error "not every check session gave $key"
+    }
+}
+dict for {key slacks} $groups {
+    if {$key ni {setup_slack_ns hold_slack_ns}} {
+        figure $key [tcl::mathfunc::min {*}$slacks]
+    }
 }
 figure setup_slack_ns [tcl::mathfunc::min {*}$setup]
 figure hold_slack_ns [tcl::mathfunc::min {*}$hold]
 
-# Output skew at 1.4 V: the spread over every output and edge, and the lead of the address
-# over the enables from the skew checks (derated)
+# phase outputs against the clock-to-output budget of fast mode at the slow corners (5 % derate)
+set slacks {}
+foreach name {bound_fast_ss_n40C_1v60 bound_fast_ss_100C_1v60} {
+    lappend slacks [value [load_session $name] phase_slack_ns]
+}
+figure phase_budget_slack_ns [tcl::mathfunc::min {*}$slacks]
+
+# address_q after the enables at the falling edge, fast corners of both supplies (5 % derate)
+set margins {}
+foreach name {bound_fast_ff_n40C_1v95 bound_fast_ff_100C_1v95 bound_lv_ff_n40C_1v65 bound_lv_ff_100C_1v65} {
+    set session [load_session $name]
+    figure enable_fall_margin_[string range $name 6 end]_ns [value $session enable_fall_margin_ns]
+    lappend margins [value $session enable_fall_margin_ns]
+}
+figure enable_fall_margin_ns [tcl::mathfunc::min {*}$margins]
+
+# Output skew at 1.4 V: the spread over every output and edge, and the lead of the enables
+# over the address from the skew checks (derated) at the slow and fast corners of 1.4 to 1.65 V
 set spread {}
 foreach name {measure_lv_ss_n40C_1v40 measure_lv_ss_100C_1v40} {
     set session [load_session $name]
@@ -65,7 +100,7 @@ foreach name {measure_lv_ss_n40C_1v40 measure_lv_ss_100C_1v40} {
 }
 figure output_skew_lv_ns [tcl::mathfunc::max {*}$spread]
 set lead {}
-foreach name {check_lv_ss_n40C_1v40 check_lv_ss_100C_1v40} {
+foreach name {check_lv_ss_n40C_1v40 check_lv_ss_100C_1v40 check_lv_ff_n40C_1v65 check_lv_ff_100C_1v65} {
     lappend lead [value [load_session $name] enable_lead_ns]
 }
 figure enable_lead_lv_ns [tcl::mathfunc::max {*}$lead]
@@ -77,8 +112,9 @@ set sets {
     lv ss max {measure_lv_ss_n40C_1v40 measure_lv_ss_100C_1v40}
     lv ff min {measure_lv_ff_n40C_1v65 measure_lv_ff_100C_1v65}
 }
-set lines [list "* Sequencer clock-to-output delays in ns, written by flow/run.sh (flow/figures.tcl) from" \
-    "* the routed sequencer with its parasitics and 5 fF on each output, without derate."]
+set lines [list "* Sequencer output delays in ns, written by flow/run.sh (flow/figures.tcl) from the routed" \
+    "* sequencer with its parasitics and 5 fF on each output, without derate. address_q counts from" \
+    "* its address pin, which moves while its latch is open, and every other output from clk."]
 foreach {mode corner kind names} $sets {
     set sessions [lmap name $names {load_session $name}]
     lappend lines "* $mode mode, [expr {$kind eq "max" ? "slower" : "faster"}] of [join $names { and }]"
@@ -115,9 +151,16 @@ set file [open $spice_file w]
 puts $file [join $lines "\n"]
 close $file
 
-# sequencer current at the typical corner, 1.8 V
-set power [value [load_session power_fast_tt_025C_1v80] power_total_w]
+# sequencer current at the typical corner, 1.8 V, and its leakage for the standby budget
+set power [value [load_session power_fast_tt_025C_1v80] power_total_uw]
 if {$power <= 0} {
-    error "power report gave $power W"
+    error "power report gave $power uW"
 }
-figure sequencer_current_ua [expr {$power / 1.8 * 1e6}]
+figure sequencer_current_ua [expr {$power / 1.8}]
+foreach {name supply} {power_fast_tt_025C_1v80 1.8 power_lv_ff_100C_1v65 1.65} {
+    set leakage [value [load_session $name] power_leakage_uw]
+    if {$leakage <= 0} {
+        error "power report of $name gave a leakage of $leakage uW"
+    }
+    figure sequencer_leakage_[string range $name [string first _ $name 6]+1 end]_na [expr {$leakage / $supply * 1e3}]
+}

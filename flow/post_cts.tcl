@@ -1,4 +1,4 @@
-# Clock tree and phase output adjustments, sourced by the flow after the clock tree.
+# Clock tree and phase gate adjustments, sourced by the flow after the clock tree.
 
 # Root buffer bypass. The tree builder always puts a root buffer above its leaf buffers, which
 # for 24 sinks only adds 0.15 ns to every output at the slow corner. The clk pin drives the two
@@ -21,47 +21,105 @@ puts "post cts: root buffer [$root getName] bypassed"
 odb::dbInst_destroy $root
 odb::dbNet_destroy $root_output
 
-# Phase output padding. The phase outputs leave through one AND gate and the address through a
-# flop, 0.2 to 0.4 ns later at the slow corner, so a fixed chain of buffers follows each phase
-# AND gate. The stage counts in flow/config.mk are set from the lead that flow/timing.tcl reports
-# with one corner loaded. The flow cannot size the chain itself, because with its two corners in
-# one session a generated clock takes the fast corner's latency against slow data.
-# The first buffer drives the outputs and the rest are chained ahead of it, so no weak cell
-# drives the pins. The AND gate's clock input is never delayed, because the latch behind it
-# opens at the undelayed falling edge.
-foreach {gate stages} $::env(PHASE_PAD_STAGES) {
-    set gate_pins [get_pins -of_objects [get_nets $gate] -filter "direction == input"]
-    if {[llength $gate_pins] != 1} {
-        error "phase gate $gate drives [llength $gate_pins] pins, expected one AND input"
-    }
-    set and_output [get_pins -of_objects [get_cells -of_objects $gate_pins] -filter "direction == output"]
-    set net [get_nets -of_objects $and_output]
-
-    for {set stage 0} {$stage < $stages} {incr stage} {
-        set name phase_pad_${gate}_$stage
-        if {$stage == 0} {
-            set cell $::env(PHASE_DRIVE_CELL)
-        } else {
-            set cell $::env(PHASE_PAD_CELL)
+# Clock gates. The read phase outputs leave their AND gate directly, and the data flops take
+# their clock from one, so each of these gates takes a strong size and its clock input comes from
+# the clk pin ahead of the leaf buffers, which only delayed them. The latches and the run flop
+# behind the gates stay on the leaf buffers, so they switch after the gates' clock inputs at the
+# falling edge, as the gating checks ask.
+proc clock_from_pin {instance clock_net} {
+    set moved 0
+    foreach iterm [$instance getITerms] {
+        set net [$iterm getNet]
+        if {$net ne "NULL" && [$iterm isInputSignal] && [string match clknet_* [$net getName]]} {
+            $iterm disconnect
+            $iterm connect $clock_net
+            incr moved
         }
-        # insert_buffer appends a number to the names it is given
-        set buffer [insert_buffer -net $net -buffer_cell $cell -buffer_name $name -net_name ${name}_input]
-        set_dont_touch $buffer
-        set net [get_nets -of_objects [get_pins [get_full_name $buffer]/A]]
     }
-    puts "post cts: $stages stages after the AND gate of $gate"
+    if {$moved != 1} {
+        error "[$instance getName] has $moved inputs on the clock tree, expected one"
+    }
 }
 
-# Data clock gate. The tree covers clk alone, so the AND gate that gates clk for the 16 data
-# flops drives them itself, and the flow leaves a clock net's driver at its synthesised size.
-set gate_pins [get_pins -of_objects [get_nets data_gate] -filter "direction == input"]
-if {[llength $gate_pins] != 1} {
-    error "data_gate drives [llength $gate_pins] pins, expected one AND input"
+proc strong_gate {instance clock_net} {
+    set master [[$instance getMaster] getName]
+    if {![regexp {^(sky130_fd_sc_hd__and[23]b?)_[0-9]+$} $master -> family]} {
+        error "[$instance getName] is $master, expected an AND gate"
+    }
+    set gate [get_cells [$instance getName]]
+    replace_cell $gate ${family}_4
+    clock_from_pin $instance $clock_net
+    set_dont_touch $gate
+    puts "post cts: [$instance getName] is ${family}_4 on the clk pin"
 }
-set data_gate_cell [get_cells -of_objects $gate_pins]
-replace_cell $data_gate_cell sky130_fd_sc_hd__and2_4
-set_dont_touch $data_gate_cell
-puts "post cts: data clock gate [get_full_name $data_gate_cell] is and2_4"
+
+proc port_driver {block port} {
+    set drivers [lmap iterm [[[$block findBTerm $port] getNet] getITerms] {
+        if {![$iterm isOutputSignal]} continue
+        $iterm getInst
+    }]
+    if {[llength $drivers] != 1} {
+        error "$port has [llength $drivers] drivers, expected one AND gate"
+    }
+    return [lindex $drivers 0]
+}
+
+strong_gate [port_driver $block read_enable] $clock_net
+
+set gates [lmap iterm [[$block findNet data_gate] getITerms] {
+    if {![$iterm isInputSignal]} continue
+    $iterm getInst
+}]
+if {[llength $gates] != 1} {
+    error "data_gate drives [llength $gates] pins, expected one AND input"
+}
+strong_gate [lindex $gates 0] $clock_net
+
+# Write enable padding. data_q leaves its flops after write_enable leaves its AND gate, so
+# write_enable's gate stays on a leaf buffer and a fixed chain of buffers follows it, which puts
+# data_q within data_lag_max of it (flow/timing.tcl). The first buffer drives the pin and the rest
+# are chained ahead of it, so no weak cell drives the pin. The stage counts here are set from the
+# one-corner sessions, since with its two corners in one session the flow gives a forwarded clock
+# the fast corner's latency against slow data.
+set net [get_nets [[[[port_driver $block write_enable] findITerm X] getNet] getName]]
+for {set stage 0} {$stage < $::env(WRITE_PAD_STAGES)} {incr stage} {
+    set name write_pad_$stage
+    set cell [expr {$stage == 0 ? $::env(WRITE_DRIVE_CELL) : $::env(PAD_CELL)}]
+    # insert_buffer appends a number to the names it is given
+    set buffer [insert_buffer -net $net -buffer_cell $cell -buffer_name $name -net_name ${name}_input]
+    set_dont_touch $buffer
+    set net [get_nets -of_objects [get_pins [get_full_name $buffer]/A]]
+}
+puts "post cts: $::env(WRITE_PAD_STAGES) stages after the AND gate of write_enable"
+
+# Address latch clock. A write row gate ends its wordline when write_enable falls, and the
+# padded write_enable falls later than the leaf buffers, so the address latches take their clock
+# through a chain of their own and open only after it has fallen.
+set loads {}
+foreach instance [$block getInsts] {
+    if {[string match {address_q*} [$instance getName]] && [string match sky130_fd_sc_hd__dlxtn_* [[$instance getMaster] getName]]} {
+        lappend loads [get_pins "[get_full_name [get_cells [$instance getName]]]/GATE_N"]
+    }
+}
+if {[llength $loads] != 4} {
+    error "found [llength $loads] address latches, expected 4"
+}
+set chain {}
+for {set stage 0} {$stage < $::env(ADDRESS_CLOCK_STAGES)} {incr stage} {
+    set name address_clock_$stage
+    if {$stage == 0} {
+        set buffer [insert_buffer -load_pins $loads -buffer_cell $::env(PAD_CELL) -buffer_name $name \
+            -net_name ${name}_output]
+    } else {
+        set buffer [insert_buffer -net $net -buffer_cell $::env(PAD_CELL) -buffer_name $name -net_name ${name}_output]
+    }
+    lappend chain $buffer
+    set net [get_nets -of_objects [get_pins [get_full_name $buffer]/X]]
+}
+foreach buffer $chain {
+    set_dont_touch $buffer
+}
+puts "post cts: $::env(ADDRESS_CLOCK_STAGES) stages ahead of the address latches"
 
 detailed_placement
 estimate_parasitics -placement

@@ -36,7 +36,7 @@ session() {
     local name=${task}_${mode}_${corner}
     if ! FLOW_RESULTS="$results" PROJECT_ROOT="$root" ACTIVITY_VCD="$build/activity.vcd" \
             TIMING_TASK=$task TIMING_MODE=$mode TIMING_LIB="$libs$corner.lib" TIMING_DERATE=$derate \
-            TIMING_OUT="$sessions/$name.txt" \
+            TIMING_OUT="$sessions/$name.txt" TIMING_SDF="$sessions/$name.sdf" \
             openroad -no_init -exit flow/timing.tcl > "$sessions/$name.log" 2>&1; then
         tail -n 20 "$sessions/$name.log"
         echo "timing session $name failed" >&2
@@ -47,8 +47,14 @@ session() {
 for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95; do
     session check fast $corner 1
 done
-for corner in ss_n40C_1v40 ss_100C_1v40; do
+for corner in ss_n40C_1v40 ss_100C_1v40 ff_n40C_1v65 ff_100C_1v65; do
     session check lv $corner 1
+done
+for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95; do
+    session bound fast $corner 1
+done
+for corner in ff_n40C_1v65 ff_100C_1v65; do
+    session bound lv $corner 1
 done
 for corner in ss_n40C_1v60 ss_100C_1v60 ff_n40C_1v95 ff_100C_1v95; do
     session measure fast $corner 0
@@ -57,6 +63,7 @@ for corner in ss_n40C_1v40 ss_100C_1v40 ff_n40C_1v65 ff_100C_1v65; do
     session measure lv $corner 0
 done
 session power fast tt_025C_1v80 0
+session power lv ff_100C_1v65 0
 
 # route violations from the detailed router's last report
 drc=$work/reports/sky130hd/sequencer/base/5_route_drc.rpt

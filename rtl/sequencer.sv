@@ -1,8 +1,8 @@
 // Access sequencer of the dingo-bank macro. It latches the command at the rising clock edge and
 // drives the array's control phases for the high half of the cycle: a read releases precharge and
 // raises read_enable and sense_start, a write raises write_enable while the read bitlines stay
-// precharged. The phase outputs are the clock gated by a latch that closes at the rising edge, so
-// they start and end with the clock edges and never glitch, and reset clears them at once.
+// precharged. The phase outputs are the clock gated by latches that are open while clk is low, and
+// reset or sleep holds them low at once through a flop that lets them go only at a falling edge.
 
 module sequencer (
     input  logic        clk,
@@ -22,56 +22,66 @@ module sequencer (
     output logic [15:0] data_q
 );
 
+    // Reset and sleep clear run at once. Their release is taken at a falling edge, while clk
+    // holds the phase outputs low, so a release in either phase starts nothing, and a flop that
+    // goes metastable there has half a period to settle before the next rising edge.
+    logic stop;
+    logic run;
+
+    assign stop = !reset_n || sleep;
+
+    always_ff @(negedge clk or posedge stop) begin
+        if (stop)
+            run <= 1'b0;
+        else
+            run <= 1'b1;
+    end
+
+    // phase gates, open while clk is low
     logic read_gate;
     logic write_gate;
 
-    // phase gates, open while clk is low
     always_latch begin
-        if (!reset_n) begin
-            read_gate  = 1'b0;
-            write_gate = 1'b0;
-        end else if (!clk) begin
+        if (!clk) begin
             read_gate  = enable & ~write;
             write_gate = enable & write;
         end
     end
 
     // precharge_n is high, precharge off, for the read phase only
-    assign read_enable  = clk & read_gate & ~sleep;
-    assign sense_start  = clk & read_gate & ~sleep;
-    assign precharge_n  = clk & read_gate & ~sleep;
-    assign write_enable = clk & write_gate & ~sleep;
+    assign read_enable  = clk & read_gate & run;
+    assign sense_start  = clk & read_gate & run;
+    assign precharge_n  = clk & read_gate & run;
+    assign write_enable = clk & write_gate & run;
 
-    // Mode loads at every clock edge during reset as well as at each access, so the first read
-    // after reset already uses the low-voltage tap when mode is held at 1.
+    // The address passes while clk is low, so it has settled before the rising edge, as the
+    // phase gates have, and the phase outputs need not wait for a flop.
+    always_latch begin
+        if (!clk)
+            address_q = address;
+    end
+
+    // Mode loads at every rising edge while run is low, in reset or sleep, as well as at each
+    // access, so the first read after reset already uses the low-voltage tap when mode is held at 1.
     always_ff @(posedge clk) begin
-        if (!reset_n || enable)
+        if (!run || enable)
             mode_q <= mode;
     end
 
-    // Reset clears the command at a clock edge only, so a write that reset interrupts keeps its
-    // own row until write_enable has fallen.
-    always_ff @(posedge clk) begin
-        if (!reset_n)
-            address_q <= 4'd0;
-        else if (enable)
-            address_q <= address;
-    end
-
-    // The write data takes its own gated clock, which runs only for writes and during reset:
+    // The write data takes its own gated clock, which runs only for writes and while run is low:
     // the 16 data flops are most of the sequencer's clock load.
     logic data_gate;
     logic data_clock;
 
     always_latch begin
         if (!clk)
-            data_gate = !reset_n | (enable & write);
+            data_gate = !run | (enable & write);
     end
 
     assign data_clock = clk & data_gate;
 
     always_ff @(posedge data_clock) begin
-        if (!reset_n)
+        if (!run)
             data_q <= 16'd0;
         else
             data_q <= data_in;
