@@ -48,3 +48,4 @@ export WRITE_PAD_STAGES = 3
 export ADDRESS_CLOCK_STAGES = 5
 export WRITE_DRIVE_CELL = sky130_fd_sc_hd__buf_2
 export PAD_CELL = sky130_fd_sc_hd__buf_1
+export MODE_FLOP_CELL = sky130_fd_sc_hd__dfxtp_4

@@ -75,6 +75,23 @@ if {[llength $gates] != 1} {
 }
 strong_gate [lindex $gates 0] $clock_net
 
+# Mode flop. mode_q switches the delay line's tap select, which must settle before tap 1 rises
+# after sense_start, so the flop takes its clock from the clk pin as the gates do.
+set flops [lmap instance [$block getInsts] {
+    if {![string match mode_q* [$instance getName]]} continue
+    set instance
+}]
+if {[llength $flops] != 1 || ![string match sky130_fd_sc_hd__dfxtp_* [[[lindex $flops 0] getMaster] getName]]} {
+    error "expected one mode_q flop, found [llength $flops]"
+}
+set flop [lindex $flops 0]
+set iterm [$flop findITerm CLK]
+$iterm disconnect
+$iterm connect $clock_net
+replace_cell [get_cells [$flop getName]] $::env(MODE_FLOP_CELL)
+set_dont_touch [get_cells [$flop getName]]
+puts "post cts: [$flop getName] is $::env(MODE_FLOP_CELL) on the clk pin"
+
 # Write enable padding. data_q leaves its flops after write_enable leaves its AND gate, so
 # write_enable's gate stays on a leaf buffer and a fixed chain of buffers follows it, which puts
 # data_q within data_lag_max of it (flow/timing.tcl). The first buffer drives the pin and the rest

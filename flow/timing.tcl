@@ -20,14 +20,20 @@ set phase_as_data [expr {$task in {measure bound power}}]
 set forwarded_checks [expr {$task eq "check"}]
 set derate $env(TIMING_DERATE)
 
-# Tap 1 fires about 0.9 ns after sense_start at the fast corners and about 1.7 ns after it at the
-# slow ones, and mode_q must settle before it. The write wordline rises 0.51 to 0.56 ns after
-# write_enable at ff and 1.98 V, 0.73 to 0.74 ns at ff and 1.6 V, 1.00 to 1.03 ns at ss and
-# 1.62 V and 1.33 to 1.62 ns at ss and 1.4 V, and the write bitlines follow data_q in 0.21 to
-# 0.65 ns (schematic decoder and write driver behind the control buffers, one transient at each
-# corner and supply, -40 and 125 C), so data_q may trail write_enable by the difference.
+# mode_q switches the delay line's tap select after sense_start has risen, and a select that
+# switches as tap 1 rises loads and delays it. Tap 1 rose 1.17 ns after sense_start at ss and
+# -40 C, 0.78 ns at ss and 125 C, 1.07 ns at ff and -40 C and 0.73 ns at ff and 125 C, at 1.4
+# and 1.6 V, and a select that switched 0.11 ns before tap 1 delayed it by 0.09 ns, one 0.51 ns
+# before by 0.004 ns (schematic delay line, mode_change deck with its nodes saved), so mode_q
+# settles 0.2 ns ahead of tap 1, from the 125 C figures at the 100 C Liberty corners. The write
+# wordline rises 0.51 to 0.56 ns after write_enable at ff and 1.98 V, 0.73 to 0.74 ns at ff and
+# 1.6 V, 1.00 to 1.03 ns at ss and 1.62 V and 1.33 to 1.62 ns at ss and 1.4 V, and the write
+# bitlines follow data_q in 0.21 to 0.65 ns (schematic decoder and write driver behind the
+# control buffers, one transient at each corner and supply, -40 and 125 C), so data_q may trail
+# write_enable by the difference.
 set slow [string match *__ss_* $env(TIMING_LIB)]
-set mode_lag_max [expr {$slow ? 1.5 : 0.8}]
+set hot [string match *_100C_* $env(TIMING_LIB)]
+set mode_lag_max [expr {($slow ? ($hot ? 0.78 : 1.17) : ($hot ? 0.73 : 1.07)) - 0.2}]
 if {$env(TIMING_MODE) eq "lv"} {
     set data_lag_max [expr {$slow ? 0.8 : 0.4}]
 } else {

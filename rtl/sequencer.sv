@@ -22,9 +22,10 @@ module sequencer (
     output logic [15:0] data_q
 );
 
-    // Reset and sleep clear run at once. Their release is taken at a falling edge, while clk
-    // holds the phase outputs low, so a release in either phase starts nothing, and a flop that
-    // goes metastable there has half a period to settle before the next rising edge.
+    // Reset and sleep clear run at once, which holds the phase outputs low. run sets again only
+    // at a falling edge, while clk holds the outputs low, so a release in either phase starts
+    // nothing before the next rising edge, and a flop that goes metastable there has half a
+    // period to settle. Reset stays out of the latches, since Yosys folds it into their enable.
     logic stop;
     logic run;
 
