@@ -31,7 +31,7 @@ export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Inputs get buf_1 (the default port buffer is clkdlybuf4s15_1, 0.6 ns), since data_in toggles
 # on every write and each input has most of a cycle to settle. Outputs stay unbuffered, because a
-# port buffer adds 0.3 ns to the flop path that sets the address's arrival.
+# port buffer adds 0.3 ns to every output.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 
 # The tree covers clk alone, from clkbuf_2 and clkbuf_4, without non-default rules or dummy
@@ -41,8 +41,8 @@ export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_1
 export CTS_ARGS = -clk_nets clk -sink_clustering_enable -repair_clock_nets -apply_ndr none -no_insertion_delay -dont_use_dummy_load \
     -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -root_buf sky130_fd_sc_hd__clkbuf_4
 
-# Root buffer bypass, the clock gates' size and clock, the write enable's padding and the address
-# latches' clock, after the tree (flow/post_cts.tcl)
+# Root buffer bypass, the clock gates' and the mode flop's size and clock, the write enable's
+# padding and the address latches' clock, after the tree (flow/post_cts.tcl)
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 export WRITE_PAD_STAGES = 3
 export ADDRESS_CLOCK_STAGES = 5

@@ -67,6 +67,19 @@ dict for {key slacks} $groups {
 figure setup_slack_ns [tcl::mathfunc::min {*}$setup]
 figure hold_slack_ns [tcl::mathfunc::min {*}$hold]
 
+# input windows, the longest over the slow and over the fast corners of each mode
+foreach {mode corner names} {
+    fast ss {check_fast_ss_n40C_1v60 check_fast_ss_100C_1v60} fast ff {check_fast_ff_n40C_1v95}
+    lv ss {check_lv_ss_n40C_1v40 check_lv_ss_100C_1v40} lv ff {check_lv_ff_n40C_1v65 check_lv_ff_100C_1v65}
+} {
+    foreach group {command address data mode} {
+        foreach kind {setup hold} {
+            set windows [lmap name $names {value [load_session $name] input_${kind}_${group}_ns}]
+            figure input_${kind}_${group}_${mode}_${corner}_ns [tcl::mathfunc::max {*}$windows]
+        }
+    }
+}
+
 # phase outputs against the clock-to-output budget of fast mode at the slow corners (5 % derate)
 set slacks {}
 foreach name {bound_fast_ss_n40C_1v60 bound_fast_ss_100C_1v60} {

@@ -125,6 +125,33 @@ proc group_slack {group kind} {
     return $worst
 }
 
+# Setup or hold of one pin group by bisection on its input delay, in ps steps. A check that
+# borrows through a latch ends at a slack of 0, which passes.
+proc input_window {ports kind} {
+    set pins [get_ports $ports]
+    set low -2.0
+    set high [expr {$::period / 2.0}]
+    while {$high - $low > 0.001} {
+        set window [expr {($low + $high) / 2.0}]
+        if {$kind eq "max"} {
+            set_input_delay -clock clk -max [expr {$::period - $window}] $pins
+        } else {
+            set_input_delay -clock clk -min $window $pins
+        }
+        if {[sta::worst_slack_cmd $kind] >= 0.0} {
+            set high $window
+        } else {
+            set low $window
+        }
+    }
+    set_input_delay -clock clk -max $::input_max $pins
+    set_input_delay -clock clk -min $::input_min $pins
+    if {$high >= $::period / 2.0} {
+        error "no $kind window of $ports within half a period"
+    }
+    return $high
+}
+
 switch $task {
     check {
         # Every group that the SDC and the gating checks must fill. asynchronous stays empty,
@@ -178,6 +205,13 @@ switch $task {
             }
         }
         record enable_lead_ns $lead
+
+        # Input windows of the datasheet: the shortest setup before the rising edge and hold after
+        # it with which no check of the session fails, each pin group moved alone
+        foreach {group ports} {command {enable write} address {address[*]} data {data_in[*]} mode mode} {
+            record input_setup_${group}_ns [input_window $ports max]
+            record input_hold_${group}_ns [input_window $ports min]
+        }
         report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
         report_checks -path_delay min -group_path_count 3 -format full_clock_expanded
         report_check_types -max_slew -max_capacitance -max_fanout -violators
