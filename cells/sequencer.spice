@@ -17,7 +17,7 @@
 * from the falling edge, where the macro runs move the address pins, and moves once its latch has
 * opened. The address and data bits take their group's bound, the slowest bit at the slow corner
 * and the fastest at the fast, because every distinct delay adds breakpoints to the transient;
-* the bits of a group differ by 20 ps at most. The fast set serves the ff corner, whose thin
+* the bits of a group differ by 25 ps at most. The fast set serves the ff corner, whose thin
 * oxide is the only one thinner than typical (4.148 nm), and the slow set every other corner.
 * The output ramps are the ss slews of a buf_4 into 20 fF (0.140 ns at 1.6 V, 0.247 ns at
 * 1.4 V) over 20-80 %, stretched to full swing, and half of each ramp is taken off the delay.
