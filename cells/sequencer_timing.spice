@@ -1,6 +1,6 @@
 * Sequencer output delays in ns, written by flow/run.sh (flow/figures.tcl) from the routed
-* sequencer with its parasitics and 5 fF on each output, without derate. address_q counts from
-* its address pin, which moves while its latch is open, and every other output from clk.
+* sequencer with its parasitics and 5 fF on each output, without derate. Each counts from the
+* clk edge that moves it, address_q from the falling edge with its address pin moving there.
 * fast mode, slower of measure_fast_ss_n40C_1v60 and measure_fast_ss_100C_1v60
 .param delay_fast_ss_precharge_n_rise = 0.620n
 .param delay_fast_ss_precharge_n_fall = 0.508n

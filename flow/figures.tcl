@@ -60,9 +60,7 @@ foreach key {setup_slack_clk_ns hold_slack_clk_ns setup_slack_gated_clock_ns hol
     }
 }
 dict for {key slacks} $groups {
-    if {$key ni {setup_slack_ns hold_slack_ns}} {
-        figure $key [tcl::mathfunc::min {*}$slacks]
-    }
+    figure $key [tcl::mathfunc::min {*}$slacks]
 }
 figure setup_slack_ns [tcl::mathfunc::min {*}$setup]
 figure hold_slack_ns [tcl::mathfunc::min {*}$hold]
@@ -126,8 +124,8 @@ set sets {
     lv ff min {measure_lv_ff_n40C_1v65 measure_lv_ff_100C_1v65}
 }
 set lines [list "* Sequencer output delays in ns, written by flow/run.sh (flow/figures.tcl) from the routed" \
-    "* sequencer with its parasitics and 5 fF on each output, without derate. address_q counts from" \
-    "* its address pin, which moves while its latch is open, and every other output from clk."]
+    "* sequencer with its parasitics and 5 fF on each output, without derate. Each counts from the" \
+    "* clk edge that moves it, address_q from the falling edge with its address pin moving there."]
 foreach {mode corner kind names} $sets {
     set sessions [lmap name $names {load_session $name}]
     lappend lines "* $mode mode, [expr {$kind eq "max" ? "slower" : "faster"}] of [join $names { and }]"
