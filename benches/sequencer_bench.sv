@@ -376,6 +376,9 @@ module sequencer_bench;
         mode_delay = window_offset(low_half);
         ->drive;
         if (kind != NO_EVENT) begin
+            if (event_at < EDGE_CLEARANCE || event_at > period - EDGE_CLEARANCE)
+                $fatal(1, "sequencer_bench: reset or sleep %0.3f ns after a falling edge, nearer than %0.1f ns",
+                       event_at, EDGE_CLEARANCE);
             event_kind = kind;
             event_delay = event_at;
             events_asked++;
