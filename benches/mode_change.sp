@@ -7,8 +7,10 @@
 * The supply stays at vdd_lv throughout, where a 0 read with the fast tap is closest to failing.
 .param s2 = {2.25*period} s3 = {3.25*period} s4 = {4.25*period} s6 = {6.25*period}
 .param mode_change = {3.75*period}
+* reset_n rises in the high phase before the first command
+.param release = {1.75*period}
 vclk clk_source 0 pulse(0 {supply} {period/2} {edge} {edge} {period/2-edge} {period})
-vreset_n reset_n_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply})
+vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+edge} {supply})
 venable enable_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply} {s3} {supply} {s3+edge} 0 {s4} 0 {s4+edge} {supply} {s6} {supply} {s6+edge} 0)
 vwrite write_source 0 0
 vaddress0 address0_source 0 pwl(0 0 {s4} 0 {s4+edge} {supply})

@@ -4,8 +4,11 @@
 * would swing the write bitlines beside the floating rbl (second review S4).
 .param s2 = {2.25*period} s3 = {3.25*period} s4 = {4.25*period} s5 = {5.25*period}
 .param s6 = {6.25*period} s7 = {7.25*period}
+* reset_n rises in a high phase, so the falling edge after it ends the reset and the next
+* rising edge takes the first command.
+.param release = {1.75*period}
 vclk clk_source 0 pulse(0 {supply} {period/2} {edge} {edge} {period/2-edge} {period})
-vreset_n reset_n_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply})
+vreset_n reset_n_source 0 pwl(0 0 {release} 0 {release+edge} {supply})
 venable enable_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply} {s7} {supply} {s7+edge} 0)
 vwrite write_source 0 pwl(0 0 {s4} 0 {s4+edge} {supply} {s5} {supply} {s5+edge} 0)
 vaddress0 address0_source 0 pwl(0 0 {s3} 0 {s3+edge} {supply} {s4} {supply} {s4+edge} 0 {s6} 0 {s6+edge} {supply})
