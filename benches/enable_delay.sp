@@ -35,14 +35,15 @@ rprecharge precharge_source precharge_pin 300
 xdecoder address0 address1 address2 address3 read_enable write_enable precharge_request
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n vdd 0 row_decoder
++ precharge_enable vdd 0 row_decoder
 
 * wordline loads of 16 columns on rows 0 and 15, the two that the events select
 XRWL0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XRWL15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XWWL0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
 XWWL15 0 wwl15 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=0.3 ad=7.8 as=7.8 pd=54.3 ps=54.3 nf=1
-XPRE vdd precharge_n vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 nf=1
+XPREP vdd precharge_enable vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XPREN 0 precharge_enable 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 .save v(address0) v(address1) v(address2) v(address3) v(read_pin) v(write_pin) v(address0_pin)
 + v(xdecoder.address0_b) v(xdecoder.address1_b) v(xdecoder.address2_b) v(xdecoder.address3_b)

@@ -3,7 +3,7 @@
 .include $ROOT/cells/column.spice
 
 vsupply vdd 0 {supply}
-xreference vref vdd 0 reference
+xreference vref vdd vdd 0 reference
 
 * Every word holds a 0, so each read stack is on below its access device, which is the worst
 * leakage for a 1. rbl is held at the supply with rwl0 low first, because the leakage is a few nA

@@ -7,7 +7,7 @@
 
 vsupply vdd 0 {supply}
 vground vss 0 0
-xreference vref vdd vss reference
+xreference vref vdd vdd vss reference
 
 * columns, every wordline low
 xcola 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -1,6 +1,7 @@
 * Periphery delays of one read for the real-number model, with the load of 16 columns
 * The including deck sets supply, period and mode_level.
 .include $ROOT/cells/periphery.spice
+.include $ROOT/cells/standby.spice
 
 vsupply vdd 0 {supply}
 .param ibias = 10u
@@ -12,9 +13,16 @@ xperiphery clk reset_n enable write address0 address1 address2 address3
 + mode sleep ibias
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n sense_enable vref
++ precharge_enable sense_enable vref
 + data_q0 data_q1 data_q2 data_q3 data_q4 data_q5 data_q6 data_q7 data_q8 data_q9 data_q10 data_q11 data_q12 data_q13 data_q14 data_q15
-+ vdd 0 periphery supply={supply}
++ awake vdd vdd_switched 0 periphery supply={supply}
+
+* standby block, its data_out clamps on ground with no column here
+xstandby sleep awake ibias precharge_enable precharge_n
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd vdd_switched 0 standby
 
 * row of 16 columns
 * Gate loads as in the read-path rig, one read access per read wordline, two write accesses per

@@ -4,7 +4,7 @@
 * supply and shared reference
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xreference vref vdd vss reference
+xreference vref vdd vdd vss reference
 
 * column, every wordline held low
 xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0

@@ -44,7 +44,7 @@ cwire line vss 8f
 .subckt row_decoder address0 address1 address2 address3 read_enable write_enable precharge_request
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ precharge_n vdd vss
++ precharge_enable vdd vss
 
 * address complements, minimum size for 2 predecoder inputs each
 XNC0 address0_b address0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -118,25 +118,22 @@ xwrite13 low1 high3 write_enable wwl13 vdd vss row_decoder_gate
 xwrite14 low2 high3 write_enable wwl14 vdd vss row_decoder_gate
 xwrite15 low3 high3 write_enable wwl15 vdd vss row_decoder_gate
 
-* Precharge return. A replica read wordline, loaded like a real one, must fall before precharge_n
-* may fall, so the precharge never fights a read stack that is still on. The release goes through
-* the NOR alone and is immediate. The gate sits here because it copies the row gates above.
-* The request line carries the gates of the other 15 row gates and the wire of a read_enable
-* line, so the replica falls no sooner than the slowest read wordline.
+* Precharge return. A replica read wordline, loaded like a real one, must fall before
+* precharge_enable may rise, so the precharge never fights a read stack that is still on. The
+* release goes through the NOR alone and is immediate. The gate sits here because it copies the
+* row gates above. The request line carries the gates of the other 15 row gates and the wire of a
+* read_enable line, so the replica falls no sooner than the slowest read wordline.
+* The precharge_n driver sits in the standby block on the always-on supply, because precharge_n
+* must stay high while this block is unpowered.
 XLOADN vss precharge_request vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78 nf=1
 XLOADP vdd precharge_request vdd vdd sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 nf=1
 cwire_request precharge_request vss 8f
 xreplica vdd vdd precharge_request replica_wordline vdd vss row_decoder_gate
 * gates of 16 read access devices
 XLOADR vss replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=54.34 ps=54.34 nf=1
-* minimum NOR, it drives only the inverter below
-XNR0 hold_n precharge_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XNR1 hold_n replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XPR0 hold_stack precharge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XPR1 hold_n replica_wordline hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* 16 precharge gates of about 2 fF and the wire, the pfet wide for a fast release
-XNP precharge_n hold_n vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XPP precharge_n hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-* About 130 um of metal 2 across 16 columns at 0.15 fF/um.
-cwire_precharge precharge_n vss 20f
+* minimum NOR, it drives only the precharge_n driver
+XNR0 precharge_enable precharge_request vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNR1 precharge_enable replica_wordline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPR0 enable_stack precharge_request vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPR1 precharge_enable replica_wordline enable_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 .ends row_decoder

@@ -39,6 +39,11 @@ def alternate(count=24):
     return cycles
 
 
+def idle_writes(count=4):
+    """A few writes of the checkerboard, after which the clock stops and enable stays low."""
+    return [(True, address, checkerboard(address)) for address in range(count)]
+
+
 def number(value):
     return f"{value * 1e9:.4f}n"
 
@@ -108,11 +113,11 @@ def stimulus(cycles, period, high, mode):
     return lines, reads, edges, stop
 
 
-def write_set(name, cycles, period, high, mode, expected=True):
+def write_set(name, cycles, period, high, mode, expected=True, averaged=True):
     lines, reads, edges, stop = stimulus(cycles, period, high, mode)
     head = [f"* {name}: {len(cycles)} cycles of {number(period)}s after reset, written by march.py",
             f".param stimulus_stop = {number(stop)}"]
-    if not expected:
+    if not expected and averaged:
         # whole cycles after four accesses of start-up, as many writes as reads
         head += [f".csparam average_start = {number(edges[4])}",
                  f".csparam average_stop = {number(edges[-2])}"]
@@ -133,6 +138,8 @@ def main():
     write_set("march_fast", march(), 20e-9, "{vdd}", 0)
     write_set("march_lv", march(), 100e-9, "{vdd_lv}", 1)
     write_set("alternate", alternate(), 20e-9, "{vdd}", 0, expected=False)
+    write_set("idle_fast", idle_writes(), 20e-9, "{vdd}", 0, expected=False, averaged=False)
+    write_set("idle_lv", idle_writes(), 100e-9, "{vdd_lv}", 1, expected=False, averaged=False)
 
 
 if __name__ == "__main__":
