@@ -4,6 +4,9 @@
 * first access starts at the first rising edge at least power_up_wait after the ramp ends: word 1
 * is written with 0 in both columns, word 0 with 1, then word 1 and word 0 are read. The deck
 * sets supply, period, mode_level, ramp and power_up_wait.
+* The sequencer's bridges hold the levels of the final supply. While vdd rises every bridge output
+* is low, since reset clears the phase outputs and the logic simulation starts its flops at 0, so
+* those levels first matter once vdd is in range.
 .param ramp_start = 10n
 .param rise_time = {ramp}
 .param ramp_end = {ramp_start + rise_time}

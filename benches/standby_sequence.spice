@@ -2,6 +2,10 @@
 * Reset over two edges loads mode, sleep rises a cycle later and falls wake_wait before a rising
 * edge, and that edge reads word 0 and the next word 1. The deck sets supply, period, mode_level,
 * wake_wait and sleep_time.
+* 250 ns of sleep reach the state of a long standby: vdd_switched is below a tenth of vdd within
+* 40 ns, vref within 1.2 mV of vdd, ibias at its clamp and rbl at 0 V through the bench's switch.
+* Only the dead periphery's own nodes still creep down after that, and the returning rail resets
+* them.
 vsupply vdd 0 {supply}
 * delay-line bias from its own rail, left on through standby, where the standby block holds the
 * pin at ground
