@@ -18,8 +18,9 @@ XRB7 bot6 foot vss sky130_fd_pr__res_high_po w=0.35 l=8.0
 * standby switches
 * The divider carries no current while awake is low, and vref is lifted to vdd, so that it
 * leaves standby from one known level and falls by 0.3 vdd, not rises by 0.7 vdd. The foot
-* switch is 120 to 140 ohm, which lifts vref by under 1 mV. The lift takes vref to within 1.2 mV
-* of vdd in 250 ns, and sits off while awake with 0.3 vdd across, 0.5 um long against leakage.
+* switch is 120 to 140 ohm (DC runs of the device), which lifts vref by under 1 mV. The lift
+* takes vref to within 1.2 mV of vdd in 250 ns (standby benches, schematic periphery), and sits
+* off while awake with 0.3 vdd across, 0.5 um long against leakage.
 XFOOT foot awake vss vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XLIFT vref awake vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 

@@ -18,14 +18,16 @@ XPASLEEP asleep awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as
 
 * header gate
 * The weak pull-down turns the header on over 20 to 30 ns, which holds the inrush into the
-* periphery to 1.2 mA at most. The pull-up charges the header's 3 pF of gate in 25 to 40 ns.
+* periphery to 1.2 mA at most. The pull-up charges the header's 3 pF of gate in 25 to 40 ns
+* (sleep and wake of the whole macro with schematic columns, at ss, tt and ff).
 XNGATE header_gate awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPGATE header_gate awake vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * header, 1200 um in 60 fingers
 * The periphery draws about 2 mA for half a nanosecond when sense_enable fires and the latches
-* resolve. At ss, -40 C, 1.62 V vdd_switched then droops by 34, 18 and 13 mV with 400, 800 and
-* 1200 um, and read access grows by 19, 10 and 7 ps. 0.25 um long, the header leaks about 19 nA
+* resolve. At ss, -40 C, 1.62 V and 9 uA vdd_switched then droops by 34, 18 and 13 mV with 400,
+* 800 and 1200 um, and read access grows by 19, 10 and 7 ps from 3.813 ns (the access bench's
+* reads on the whole macro with schematic columns). 0.25 um long, the header leaks about 19 nA
 * at ff, 125 C, 1.6 V, against 3 uA for the array.
 XHEAD0 vdd_switched header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XHEAD1 vdd_switched header_gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
