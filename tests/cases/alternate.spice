@@ -4,7 +4,7 @@
 .csparam average_stop = 470.0000n
 vclk clk_source 0 pwl(0.0000n 0 10.0000n 0 10.1000n {vdd} 20.0000n {vdd} 20.1000n 0 30.0000n 0 30.1000n {vdd} 40.0000n {vdd} 40.1000n 0 50.0000n 0 50.1000n {vdd} 60.0000n {vdd} 60.1000n 0 70.0000n 0 70.1000n {vdd} 80.0000n {vdd} 80.1000n 0 90.0000n 0 90.1000n {vdd} 100.0000n {vdd} 100.1000n 0 110.0000n 0 110.1000n {vdd} 120.0000n {vdd} 120.1000n 0 130.0000n 0 130.1000n {vdd} 140.0000n {vdd} 140.1000n 0 150.0000n 0 150.1000n {vdd} 160.0000n {vdd} 160.1000n 0 170.0000n 0 170.1000n {vdd} 180.0000n {vdd} 180.1000n 0 190.0000n 0 190.1000n {vdd} 200.0000n {vdd} 200.1000n 0 210.0000n 0 210.1000n {vdd} 220.0000n {vdd} 220.1000n 0 230.0000n 0 230.1000n {vdd} 240.0000n {vdd} 240.1000n 0 250.0000n 0 250.1000n {vdd} 260.0000n {vdd} 260.1000n 0 270.0000n 0 270.1000n {vdd} 280.0000n {vdd} 280.1000n 0 290.0000n 0 290.1000n {vdd} 300.0000n {vdd} 300.1000n 0 310.0000n 0 310.1000n {vdd} 320.0000n {vdd} 320.1000n 0 330.0000n 0 330.1000n {vdd} 340.0000n {vdd} 340.1000n 0 350.0000n 0 350.1000n {vdd} 360.0000n {vdd} 360.1000n 0 370.0000n 0 370.1000n {vdd} 380.0000n {vdd} 380.1000n 0 390.0000n 0 390.1000n {vdd} 400.0000n {vdd} 400.1000n 0 410.0000n 0 410.1000n {vdd} 420.0000n {vdd} 420.1000n 0 430.0000n 0 430.1000n {vdd} 440.0000n {vdd} 440.1000n 0 450.0000n 0 450.1000n {vdd} 460.0000n {vdd} 460.1000n 0 470.0000n 0 470.1000n {vdd} 480.0000n {vdd} 480.1000n 0 490.0000n 0 490.1000n {vdd} 500.0000n {vdd} 500.1000n 0)
 rclk clk_source clk 300
-vreset_n reset_n_source 0 pwl(0.0000n 0 20.0000n 0 20.1000n {vdd})
+vreset_n reset_n_source 0 pwl(0.0000n 0 15.0000n 0 15.1000n {vdd})
 rreset_n reset_n_source reset_n 300
 venable enable_source 0 pwl(0.0000n 0 20.0000n 0 20.1000n {vdd} 500.0000n {vdd} 500.1000n 0)
 renable enable_source enable 300

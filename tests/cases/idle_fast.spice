@@ -2,7 +2,7 @@
 .param stimulus_stop = 109.0000n
 vclk clk_source 0 pwl(0.0000n 0 10.0000n 0 10.1000n {vdd} 20.0000n {vdd} 20.1000n 0 30.0000n 0 30.1000n {vdd} 40.0000n {vdd} 40.1000n 0 50.0000n 0 50.1000n {vdd} 60.0000n {vdd} 60.1000n 0 70.0000n 0 70.1000n {vdd} 80.0000n {vdd} 80.1000n 0 90.0000n 0 90.1000n {vdd} 100.0000n {vdd} 100.1000n 0)
 rclk clk_source clk 300
-vreset_n reset_n_source 0 pwl(0.0000n 0 20.0000n 0 20.1000n {vdd})
+vreset_n reset_n_source 0 pwl(0.0000n 0 15.0000n 0 15.1000n {vdd})
 rreset_n reset_n_source reset_n 300
 venable enable_source 0 pwl(0.0000n 0 20.0000n 0 20.1000n {vdd} 100.0000n {vdd} 100.1000n 0)
 renable enable_source enable 300

@@ -2,7 +2,7 @@
 .param stimulus_stop = 545.0000n
 vclk clk_source 0 pwl(0.0000n 0 50.0000n 0 50.1000n {vdd_lv} 100.0000n {vdd_lv} 100.1000n 0 150.0000n 0 150.1000n {vdd_lv} 200.0000n {vdd_lv} 200.1000n 0 250.0000n 0 250.1000n {vdd_lv} 300.0000n {vdd_lv} 300.1000n 0 350.0000n 0 350.1000n {vdd_lv} 400.0000n {vdd_lv} 400.1000n 0 450.0000n 0 450.1000n {vdd_lv} 500.0000n {vdd_lv} 500.1000n 0)
 rclk clk_source clk 300
-vreset_n reset_n_source 0 pwl(0.0000n 0 100.0000n 0 100.1000n {vdd_lv})
+vreset_n reset_n_source 0 pwl(0.0000n 0 75.0000n 0 75.1000n {vdd_lv})
 rreset_n reset_n_source reset_n 300
 venable enable_source 0 pwl(0.0000n 0 100.0000n 0 100.1000n {vdd_lv} 500.0000n {vdd_lv} 500.1000n 0)
 renable enable_source enable 300

@@ -69,7 +69,8 @@ def stimulus(cycles, period, high, mode):
     """PWL sources, and the sample time and expected word of every read.
 
     The clock starts low and rises at period/2 + n*period. Reset is held for the first cycle
-    with the clock running. Each command changes with the falling edge before its rising edge,
+    with the clock running and released in its high phase, so that the falling edge after it
+    ends the reset and the next rising edge takes the first command. Each command changes with the falling edge before its rising edge,
     so the simulator sees one burst of activity there instead of two. A read is sampled at nine
     tenths of its cycle, long after data_out has settled, and the run stops soon after the
     last sample.
@@ -85,7 +86,7 @@ def stimulus(cycles, period, high, mode):
         clk.set(rising(n) + period / 2, 0)
 
     reset_n = Pin("reset_n", 0)
-    reset_n.set(rising(RESET_CYCLES) - period / 2, 1)
+    reset_n.set(rising(RESET_CYCLES) - 0.75 * period, 1)
 
     enable = Pin("enable", 0)
     write = Pin("write", 0)
