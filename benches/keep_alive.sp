@@ -27,10 +27,11 @@ vbias_rail bias_rail 0 {supply}
 ibias_source bias_rail ibias {ibias}
 vsleep sleep_source 0 0
 
-* two edges for reset, then the edges of the reads
+* Two edges for reset, then the edges of the reads. reset_n rises in the second high phase, so
+* the falling edge before the clock stops ends the reset.
 vclk_reset clk_source clk_reads pulse(0 {supply} {period/2} {edge} {edge} {period/2-edge} {period} 2)
 vclk_reads clk_reads 0 pulse(0 {supply} {first_read} {edge} {edge} {period/2-edge} {period} 16)
-vreset_n reset_n_source 0 pwl(0 0 {2.25*period} 0 {2.25*period+edge} {supply})
+vreset_n reset_n_source 0 pwl(0 0 {1.75*period} 0 {1.75*period+edge} {supply})
 venable enable_source 0 pwl(0 0 {setup} 0 {setup+edge} {supply} {reads_end} {supply} {reads_end+edge} 0)
 vwrite write_source 0 0
 vaddress0 address0_source 0 pulse(0 {supply} {setup+period} {edge} {edge} {period-edge} {2*period})

@@ -8,13 +8,14 @@ vbias_rail bias_rail 0 {vdd_lv}
 ibias_source bias_rail ibias 10u
 
 * Idle is averaged over 500 ns from 100 ns after the last access ends, and standby over 500 ns
-* from 400 ns after sleep rises, when the rail has been discharged and vref lifted to vdd. At
-* 27 C the latch and write-driver nodes of the dead periphery are still discharging then, and
-* they draw a falling current from vdd through the junctions of the column pfets whose n-well
-* stays on vdd, so the 27 C figure is an upper bound.
+* from 2 us after sleep rises. At 27 C the latch and write-driver nodes of the dead periphery
+* discharge for microseconds and draw a falling current from vdd through the junctions of the
+* column pfets, whose n-well stays on vdd: at tt, 27 C from vdd_lv it averaged 99 nA from 0.4 to
+* 0.9 us and 28 nA from 2.0 to 2.5 us (extracted columns). The 27 C figure is still an upper
+* bound. The hot corners settle within the first microsecond.
 .param idle_start = {stimulus_stop + 100n}
 .param sleep_start = {idle_start + 500n}
-.param standby_start = {sleep_start + 400n}
+.param standby_start = {sleep_start + 2u}
 .param standby_stop = {standby_start + 500n}
 vsleep sleep_source 0 pwl(0 0 {sleep_start} 0 {sleep_start+100p} {vdd_lv})
 rsleep sleep_source sleep 300
