@@ -6,7 +6,9 @@
 .include $ROOT/benches/read_sequence.spice
 
 .save v(clk) v(data_out0) v(data_out1)
-.tran 10p {7.5*period} 0 20p
+* A 50 ps step cap. Against a 5 ps cap the access came out 10 ps longer with 50 ps and 17 ps
+* longer with 20 ps (ss, -40 C, 9 uA, extracted column), and 50 ps takes about half the CPU time.
+.tran 10p {7.5*period} 0 50p
 
 * Word 1 follows word 0 (column 1 reads a 1 right after a 0), word 2 is read after its write,
 * and word 1 again after that write. A wrong bit leaves its measure without a crossing, which

@@ -25,26 +25,36 @@ XDIODE ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 p
 XBYPASS vss ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=2.0 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * tap 1, fast mode
-* The gate capacitors set the taps. Measured from start to sense_enable on the read-path rig
-* with the extracted column, tap 1 is 1.71 ns at ss, -40 C, 1.62 V and 1.20 ns at fs, 125 C,
-* 1.62 V. A 0 reaches vref - 100 mV 1.14 ns and 1.01 ns after start at those corners. The tap
-* shortens when hot, because the restoring inverter trips higher on the ramp, while the read
-* path does not, so fs at 125 C sets the read margin of a 0 and ss at -40 C the access time.
+* The gate capacitors set the taps. From start to sense_enable with the load of 16 columns, tap 1
+* is 1.85 ns at ss, -40 C, 1.62 V and 1.27 ns at fs, 125 C, 1.62 V (the model bench's periphery
+* runs). The tap shortens when hot, because the restoring inverter trips higher on the ramp,
+* while the read path does not, so fs at 125 C sets the read margin of a 0 and ss at -40 C the
+* access time. At 0.575 um a 0 at fs, 125 C and 11 uA stands 646 mV below vref at sense enable,
+* and access at ss, -40 C and 9 uA is 3.21 ns (rbl_fast and access, extracted column).
 xstage1 start tap1 slow1 ibias vdd vss delay_line_stage
-XCAP1 vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.475 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XCAP1 vss slow1 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.575 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * tap 2, low-voltage mode
-* 3.16 ns at ss, -40 C, 1.4 V and 1.79 ns at fs, 125 C, 1.4 V on the same rig. A 0 reaches
-* vref - 100 mV 1.84 ns and 1.38 ns after start there. The tap is kept short because droop grows
-* with it.
+* 3.39 ns at ss, -40 C, 1.4 V and 1.95 ns at fs, 125 C, 1.4 V in the same runs. The tap is kept
+* short because droop grows with it.
 xstage2 tap1 tap2 slow2 ibias vdd vss delay_line_stage
 XCAP2 vss slow2 vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* tap-1 buffer
+* mode_q settles after start rises, so in the first low-voltage read after a mode change the
+* select switches while tap 1 is rising. Straight from tap 1, the closing transmission gate
+* loaded stage 2's input, and sense enable fired 0.10 ns late at fs, 125 C (mode_change on the
+* extracted column). Minimum first stage, second stage for the select and the buffer behind it.
+XNTB1 tap1_b tap1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XPTB1 tap1_b tap1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNTB2 tap1_buffered tap1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPTB2 tap1_buffered tap1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1
 
 * tap select, minimum inverter and transmission gates into one inverter input
 XNMI mode_q_b mode_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XPMI mode_q_b mode_q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XNT1 tap1 mode_q_b selected vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XPT1 tap1 mode_q selected vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNT1 tap1_buffered mode_q_b selected vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XPT1 tap1_buffered mode_q selected vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNT2 tap2 mode_q selected vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XPT2 tap2 mode_q_b selected vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
