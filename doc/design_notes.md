@@ -132,6 +132,25 @@ neighbouring metal 2 track. That coupling moves the write bitlines by 20 to 52 m
 or kicks (rows write_bitline_swing_fast and _lv), and reads never see it, because the write
 bitlines are static then.
 
+**The latch and the write driver moved to their own supply for standby.** Their pfet sources
+run on vdd_switched, which enters on metal 2 at the bottom edge, rises on metal 3 over the vdd
+track and crosses the vref and sense_enable lines on metal 2. The n-wells, the replica's precharge
+gate, the cells and the precharge stay on vdd. The vdd track could not carry both supplies
+through the latch, because the lower well's tap sits on it between the reset pfets' line and the
+load pfets' line, so the lower end of the track carries vdd_switched up to the reset pfets and
+the load pfets reach it through the mid_rbl shield. The write driver's vdd rail could not be
+split either, since the input pfet's source sits under the vdd track, so its three pfet sources
+moved to a line of their own one contact row lower.
+
+**The first vdd_switched route moved the latch's mean offset.** A metal 3 riser first stepped off
+the mid_rbl shield beside mid_rbl's lane, which then took 0.07 fF more wiring than mid_ref, and
+the mean offset at ff, 125 C moved from -0.13 to +1.44 mV (offset bench without mismatch,
+extracted column). The riser now runs over the vdd track, which screens it, and the load pfets'
+line reaches as far past out_ref's li as past out_rbl's, so the offset came back to -0.13 mV and
+the two mid nodes differ by 0.002 fF. Nearly all of the move from -0.66 mV before the change
+comes from the longer precharge (0.25 um, for its standby leakage), which an otherwise unchanged
+drawing gave alone.
+
 ## Control: sequencer, decoder, delay line and bridges
 
 **The 0 had no margin against read-path mismatch at fs, 125 C.** On the extracted column the
@@ -275,6 +294,114 @@ e7145c1), 10,020 with the bits in groups and 9,878 with one step per flop group 
 of macro_fast at tt), and the run at ff, -40 C read with 0 errors in each case. A 2-core runner would need about
 150 minutes at this CPU time, over a 120-minute CI run; that stays open.
 
+**A release of reset_n while clk was high started a write of word 0.** Yosys had folded reset_n
+into the phase latches' gate and hold repair padded only that branch, so a release 5 ns into the
+high phase let a latch take the waiting write as it closed (gate-level run of the routed netlist
+with the kit's cell models). Reset and sleep now clear a flop on the falling edge at once, which
+gates the phase outputs, and no latch sees them. The flop sets again only at a falling edge, so
+the first access after a release comes at the next rising edge for a release while clk is high
+and at the one after for a release while clk is low. logic_gates runs the routed netlist with
+the flow's SDF at ss_n40C_1v60, ss_n40C_1v40 and ff_n40C_1v95, and the planted fault
+reset_in_latch_enable, reset back in the latches' enable, fails it with 39 failures.
+
+**The benches released reset at the start of the first command's low phase.** With the flop,
+such a release lets the first command go by, so the access bench read 62.9 ns (its second
+read), reset_write lost a word, and the keep-alive bench, whose clock stops after reset, lost its
+first read. Every bench now releases reset in a high phase, so the falling edge after it ends the
+reset, and the datasheet states the rule.
+
+**The flow measured the sleep input's path as the phase outputs' rise.** An input's delay counts
+from clk, so with sleep in the AND gate the rise delays read 16.4 ns. reset_n and sleep are
+asynchronous in the SDC, and each delay now starts at the clk pin, a flop's clock pin or, for
+address_q, the falling edge.
+
+**Padding the phase outputs behind the address cost 0.9 ns of access.** address_q now passes a
+latch that is open while clk is low, so it has settled before the rising edge and the pad chains
+after the read phase AND gate are gone. read_enable rises 0.620 ns after clk at ss_n40C_1v60
+against 1.520 ns before, and access at ss, -40 C, 1.62 V on the extracted column went from
+3.813 to 3.011 ns at 10 uA and from 3.932 to 3.130 ns at 9 uA (access bench, `signoff sim` at ss).
+Over 30 mismatch samples at 9 uA the mean went from 3.941 to 3.139 ns with a sigma of 31 ps in
+both, so mean plus five sigma from 4.095 to 3.293 ns. write_enable keeps a leaf clock and three
+pad stages, because without them data_q trailed it by 0.9 ns at ss, 1.6 V while the write
+wordline rises about 1.0 ns after write_enable, so the new row briefly saw the last written data.
+The address latches take their clock through five buffers, so they open after write_enable has
+fallen, by 0.076 ns at ff_n40C_1v95 (row flow_enable_fall_margin).
+
+**The flow padded address_q with about 1 ns of hold buffers.** With two corners in one session it
+gave a forwarded clock the fast corner's latency against slow data. The forwarded-clock checks
+now run in the one-corner sessions only.
+
+**The first low-voltage read after a mode change fired sense enable late.** With the pads gone,
+mode_q settles after start rises. At first the mode flop's output reached the delay line as tap 1
+rose at 1.4 V, ss, and sense enable came 0.157 ns late (mode_change_tap, limit 0.1 ns), so the
+mode flop now takes clk at its pin at drive 4. That left 0.088 ns at ss, 125 C and 0.101 ns at
+fs, 125 C, because the tap select's transmission gate closed while tap 1 rose and loaded stage
+2's input. Tap 1 now reaches the select through two inverters, which took 0.08 ns off tap 1 and
+300 mV off a 0 at fs, 125 C, so the tap-1 capacitor went from 0.475 to 0.575 um. The tap error
+is then at most 0.017 ns over ss, ff, fs and sf at both temperature ends, a 0 at fs, 125 C and
+11 uA reads 646 mV against 554 mV before the change, and access at ss, -40 C and 9 uA is 3.21 ns
+(mode_change, rbl_fast, rbl_lv and access on the extracted column).
+
+**The power figures were rounded to a microwatt.** The sessions wrote watts with six decimals,
+so leakage read 0. They now write microwatts: 52.963 uA at tt, and a leakage of 0.194 nA there and
+439.6 nA at ff_100C_1v65.
+
+**A hold check with no path passed.** The worst slack was INF with nothing to check. Each path
+group that should hold checks now fails its session when it holds none.
+
+**Icarus left two wires unannotated.** read_enable and sense_start are assigns of precharge_n in
+the routed netlist, so Icarus cannot place their wires. logic_gates allows these two and fails on
+any other cell or arc without a delay.
+
+**The run flop started unknown in the RTL benches.** A reset level present from time 0 gives no
+edge, so the asynchronous clear never ran. The benches drop reset_n 1 ps after time 0, as at
+power-up.
+
+## Standby
+
+In standby the periphery runs from vdd_switched, which a header of 1200 um of 0.25 um pfets in
+cells/standby.spice cuts from vdd: the 25 control buffers, the row decoder, the delay line and the
+columns' latches and write drivers. The cells, the precharge, the reference, the sequencer and the
+standby block stay on vdd. A foot switch cuts the divider and a pfet parks vref at vdd, a clamp
+holds the ibias pin at ground, and clamps to ground that follow the rail, not the sleep pin, hold
+every wordline, every data_out and the precharge enable low. The precharge_n driver sits in the
+standby block on vdd.
+
+**A clamp to vdd on precharge_n fed the dead rail.** In standby the clamp pulled precharge_n high,
+and the switched driver's pfet, whose gate and source sat at 0 V, conducted it into vdd_switched:
+95 uA of standby current at ff, 125 C, 1.6 V and 61 uA at tt, 27 C (schematic column). The
+precharge_n driver is now always on and its input is clamped to ground, so every clamp pulls low
+and nothing leaks through one.
+
+**The switched rail did not fall by itself.** Without a discharge, vdd_switched stood at 1.58 V at
+tt, 27 C after 250 ns of standby, lifted through the header's gate overlap, and at 0.45 V at ff,
+125 C, so the rail-keyed clamps did not engage and the periphery's state depended on how long
+standby had lasted. A weak 1.0/0.5 nfet now discharges the rail below a tenth of vdd within 40 ns.
+
+**Trapezoidal ringing read as standby current.** At sf, 125 C, 1.4 V, steps of 10 ns rang by
+100 uA from point to point on precharge_n, and the 500 ns average reported 15.08 uA against a
+4 uA bound. Gear integration in the standby-current decks gives 0.256 uA.
+
+**The first standby window caught the dead periphery still discharging.** At 27 C the latch and
+write-driver nodes creep down for microseconds and draw current from vdd through the junctions of
+the column pfets, whose n-well stays on vdd. Averaged from 0.4 to 0.9 us after sleep, the standby
+current at tt, 27 C from vdd_lv was 99 nA against the 0.1 uA bound. From 2.0 to 2.5 us it is
+28 nA, and the hot corners do not move (standby_current_lv on the extracted column). The window
+now starts 2 us after sleep, and the 27 C figure is still an upper bound.
+
+**The read-path rig left out most of the vref load.** Each latch's vref_local hangs 58 fF on vref
+through its feed, which the two-column rig lacked, so its vref settled after standby and power-up
+about a fifth faster than the macro's. A 0.8 pF gate load on vref now stands for the other 14
+latches.
+
+**The rig understates the header's droop.** With only two real columns the rig's access grew by
+4 ps with the header, against 7 ps on the whole macro (13 mV of droop at ss, -40 C, 1.62 V, 9 uA).
+The header was sized on the whole macro: 400, 800 and 1200 um gave 34, 18 and 13 mV of droop and
+19, 10 and 7 ps of access.
+
+**A 0 V source as a header short stalled the macro's operating point.** ngspice spent over 15
+CPU-minutes in gmin stepping with no progress, and a 1 mOhm resistor ran in 5 minutes.
+
 ## Real-number model
 
 The model bench (dingo/model.py) runs the periphery, the extracted column and the latch at its
@@ -316,6 +443,18 @@ sign-off's by hand.
 **signoff prints a figure that a deck prints twice as its range.** The first crossings run read
 `low..high` as no number and failed. The reader keeps such a figure as a pair, and a range is
 held to a row's limit at both ends.
+
+## Progress of a long run
+
+**`signoff sim` showed nothing for ten minutes.** signoff sets `norefvalue`, so ngspice prints no
+simulated time while it runs, and signoff prints its table only at the end. The macro decks now
+stop the transient at each tenth of the march, print a line and resume, and `make march` shows
+those lines as they come. The march at tt, 27 C read with 0 errors, as before.
+
+**The access bench's 20 ps step cap was no more accurate than 50 ps.** At ss, -40 C and 9 uA on the
+extracted column the access came out 3.1131, 3.1158, 3.1296, 3.1232 and 3.1320 ns with caps of 5,
+10, 20, 50 and 100 ps, at 276, 160, 93, 52 and 35 CPU-s (five runs side by side). The bench now
+runs at 50 ps, which halves the cost of its 30 mismatch samples.
 
 ## Run cost of the macro benches (design review R6 and R7)
 
