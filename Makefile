@@ -26,6 +26,11 @@ $(TIMING): rtl/sequencer.sv $(wildcard flow/*)
 $(GDS): layout/column.py
 	python3 layout/column.py $@
 
+# Transparent huge pages for ngspice's heap. A macro run holds 2.7 GB, most of it the model cards
+# that each kit transistor carries, and huge pages took a tenth off its CPU time (the first 330 ns
+# of macro_fast at four corners, with and without, eight runs side by side; the same peak memory).
+export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
+
 # One sign-off job a core, no more than the memory holds at 2.9 GB a job: a macro run on the
 # extracted columns peaks at 2.64 GB.
 JOBS := $(shell n=$$(nproc); m=$$(awk '/^MemAvailable/ {print int($$2 / 2900000)}' /proc/meminfo); \

@@ -78,6 +78,8 @@ XPREN 0 precharge_enable 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
+* KLU without bypass. With bypass a deselected wordline peaked at 708 mV against 0.4 mV.
+.option klu
 .tran 10p {32*period} 0 50p
 
 .control

@@ -48,6 +48,7 @@ XPREN 0 precharge_enable 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.2
 .save v(address0) v(address1) v(address2) v(address3) v(read_pin) v(write_pin) v(address0_pin)
 + v(xdecoder.address0_b) v(xdecoder.address1_b) v(xdecoder.address2_b) v(xdecoder.address3_b)
 + v(xdecoder.access)
+.option klu
 .tran 5p 18n 0 20p
 
 .control

@@ -68,6 +68,7 @@ rdata14 data_in14 0 1
 rdata15 data_in15 0 1
 
 .save v(clk) v(xperiphery.read_enable) v(xperiphery.sense_start) v(rwl0) v(sense_enable)
+.option klu
 .tran 10p {first_edge + period + tap_window} 0 20p
 
 .meas tran clock_to_control trig v(clk) val={supply/2} rise=2 targ v(xperiphery.read_enable) val={supply/2} rise=1

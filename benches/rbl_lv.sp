@@ -8,7 +8,7 @@
 * Only the first read after reset is measured, so the run ends soon after it.
 .save v(vdd) v(vref) v(rbl0) v(rbl1) v(sense_enable)
 + v(xcol0.wbl) v(xcol0.wblb) v(xcol1.wbl) v(xcol1.wblb)
-.tran 10p {2.5*period+10n} 0 500p
+.tran 10p {1.5*period+10n} 0 500p
 
 .control
 run

@@ -29,6 +29,9 @@ xcol1 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 cload0 data_out0 0 10f
 cload1 data_out1 0 10f
 
+* KLU, without bypass, which left a deselected wordline at 708 mV in the decoder bench
+.option klu
+
 * rest of the row
 * Gate loads of 14 more columns: one read access (1.68/0.15) per read wordline, two write
 * accesses (0.84/0.3) per write wordline, and each latch's tail, feed and reset devices on

@@ -23,7 +23,8 @@ vdata_in1 data_in1_source 0 pwl(0 0 {s2} 0 {s2+edge} {supply})
 vmode mode_source 0 0
 
 .save v(data_out0) v(data_out1)
-.tran 10p {7.5*period} 0 50p
+* A 200 ps step cap, since the bench counts read errors only.
+.tran 10p {7.5*period} 0 200p
 
 .meas tran word0_bit0 find v(data_out0) at={6.4*period}
 .meas tran word0_bit1 find v(data_out1) at={6.4*period}
