@@ -12,9 +12,8 @@
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-* A 10 ns step cap. At fs, 125 C and 11 uA the reads and vref's error at the first read (1.924
-* against 1.925 mV) were those of a 1 ns cap, at four fifths of the CPU time.
-.tran 10p {first_read + 2*period} 0 10n
+* A 1 ns step cap. With 10 ns the first reads after wake came out wrong at ss and tt, -40 C.
+.tran 10p {first_read + 2*period} 0 1n
 
 .control
 run

@@ -14,7 +14,7 @@
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
 * A 10 ns step cap, as in standby_fast, whose reads and vref error at fs, 125 C and 11 uA were
 * those of a 1 ns cap.
-.tran 10p {first_read + 2*period} 0 10n
+.tran 10p {first_read + 2*period} 0 1n
 
 .control
 run
