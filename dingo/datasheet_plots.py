@@ -95,9 +95,10 @@ def revision():
     if commit.returncode != 0:
         raise RuntimeError("git rev-parse failed, so the runs cannot be named")
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *SOURCES], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    if changed:
-        paths = [line[3:] for line in changed.splitlines()]
+                             capture_output=True, text=True).stdout
+    if changed.strip():
+        # Each line is "XY path"; a strip of the whole text would cut the first line's X.
+        paths = [line[3:] for line in changed.splitlines() if line.strip()]
         return f"working tree of {commit.stdout.strip()} with changes to {', '.join(paths)}"
     return f"working tree of {commit.stdout.strip()}"
 
