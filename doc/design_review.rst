@@ -6,10 +6,16 @@ specification and the plan, and a second reading of the plan and the
 specification found six more cases (S1 to S6). No case of the second reading
 was simulated before it was entered here. The first schematic macro was then
 read cell by cell and bench by bench and its read path probed, which gave C1
-to C6. The table keeps each failing case,
-its severity, the fix, and the test or run that covers it. A run named here is
+to C6, and the macro that met every row was read block by block and probed on
+the extracted column, on the routed sequencer in Icarus and on the model, which
+gave D1 to D9. The power states were then read block by block and probed on the
+read-path rig, the whole macro and the routed sequencer, which gave P1 to P9.
+The table keeps each failing case, its severity, the fix, and the test or run
+that covers it. A run named here is
 a signoff row or bench of signoff/dingo_bank.toml, and "pending" means the
-cover is on the open list in signoff/pending.
+cover is on the open list in signoff/pending. The rows named for D1 to D4 and
+D7 were met in the clean-clone CI run of commit b1ec095 (SIGNOFF PASS), whose
+figures the README and the datasheet give.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +266,166 @@ cover is on the open list in signoff/pending.
      - The README says so. The delay line takes its bias from the ibias pin
        and the reference is a passive divider.
      - None needed.
+   * - D1
+     - In the routed sequencer reset_n reached the phase latches' data inputs
+       in 0.25 ns but their enable in 0.67 ns, so a release of reset while
+       the clock was high started the write waiting on the pins and word 0
+       read back 0000.
+     - serious
+     - Reset and sleep clear a flop on the falling edge at once, which gates
+       the phase outputs, and no latch sees them. The flop sets again only
+       at a falling edge, so a release in either phase starts nothing before
+       the next rising edge.
+     - logic_gates (routed netlist in Icarus with the flow's SDF at
+       ss_n40C_1v60, ss_n40C_1v40 and ff_n40C_1v95: reset and sleep released
+       in both phases at several offsets with a write waiting, every edge of
+       the four phase outputs counted, inputs moved across the whole allowed
+       window, X on address and data while enable is low), logic_bench with
+       the same stimulus on the RTL, and the planted fault
+       reset_in_latch_enable, which fails logic_gates. 0 failures in both
+       benches.
+   * - D2
+     - Access had no die-level mismatch. With one delay line and one decoder
+       per die moving together, access at ss, -40 C, 1.62 V and 9 uA came to
+       4.067 ns at mean plus five sigma.
+     - serious
+     - address_q passes a latch that is open while clk is low, so the pad
+       chains that held the phase outputs behind it are gone and read_enable
+       and sense_start leave 0.9 ns earlier. Tap 1 was kept, so a 0 keeps its
+       development time.
+     - access_time_mismatch_mean and access_time_mismatch_sigma (30 samples
+       at ss, -40 C, 1.62 V, 9 uA, every device of the rig drawing its own
+       mismatch) and the goal access_time_5sigma_ns, at most 4.0 ns:
+       3.212 ns mean, 30 ps sigma, 3.36 ns at five sigma.
+   * - D3
+     - Idle current was neither measured nor stated, and a store kept alive
+       on the low-voltage rail spends most of its life idle, 50 uA at ff,
+       125 C, 1.6 V, of which the divider draws 20 uA.
+     - serious
+     - A sleep pin and a standby block: a header cuts the periphery's supply,
+       the divider and the delay-line bias are cut, the wordlines, data_out
+       and the precharge enable are clamped low by clamps that follow the
+       rail, and the array holds its data from vdd.
+     - idle_current_fast and _lv and standby_current_fast and _lv at every
+       corner at 125 C and at tt, 27 C (whole macro), standby_hold_fast and
+       _lv at every corner and both temperature ends, keep_alive_errors, and
+       the goals macro_standby_hot_ua and macro_standby_typical_ua with the
+       sequencer's leakage: 3.03 uA from vdd_lv at ff, 125 C, 1.6 V and
+       0.028 uA at tt, 27 C, 1.5 V, 3.47 and 0.028 uA with the sequencer.
+   * - D4
+     - Nothing ran power-up or wake-up, while vref settles with a time
+       constant of about 67 ns and a first read one edge after reset would
+       meet it still rising.
+     - serious
+     - The datasheet states a wait of 0.5 us from supply up and from sleep
+       falling to the first access, and reset held over a rising edge after
+       the supply is in range.
+     - power_up_zero_fast, power_up_cold_fast, power_up_zero_lv and
+       power_up_cold_lv (fast and slow ramps, fs, 125 C, 11 uA and ss,
+       -40 C, 9 uA), and wake_zero, wake_one and wake_cold in both modes,
+       each with 0 errors.
+   * - D5
+     - The model is optimistic and checks itself: its offset sigma comes from
+       Pelgrom's law, its 0 discharges twice as fast as the extracted column,
+       its march takes the expected word from its own memory, and it picks the
+       tap before mode_q arrives.
+     - serious
+     - Open, for the model's repair.
+     - None yet.
+   * - D6
+     - The vref_local replica was trimmed on a column extracted alone, whose
+       replica devices carry the whole net's drain area and which misses its
+       neighbour's vss track beside rbl, and the input pair has no dummies.
+     - moderate
+     - Open, for the array extraction.
+     - None yet.
+   * - D7
+     - flow_setup_slack was the margin of one skew check, the phase outputs
+       had no delay bound, the enables' lead at 1.4 V was checked at ss only,
+       and a hold check with no path passed.
+     - moderate
+     - The flow reports setup and hold for each path group and fails a group
+       that holds no check, bounds the phase outputs by the 1.5 ns budget of
+       R2 at the slow corners in fast mode, and times the skew checks at
+       ff_n40C_1v65 and ff_100C_1v65 as well.
+     - flow_setup_slack_clk, flow_hold_slack_clk, flow_setup_slack_gating,
+       flow_hold_slack_gating, flow_phase_budget, flow_enable_fall_margin,
+       flow_address_lead and the other flow rows, the least of them 0.076 ns
+       (flow_enable_fall_margin).
+   * - D8
+     - The planted layout fault changes the net count, and the fault job runs
+       LVS only.
+     - minor
+     - Open, for the drawn macro.
+     - None yet.
+   * - D9
+     - The datasheet lacked a low-voltage access row, output valid and hold
+       times, input setup and hold, ibias compliance, idle and standby
+       current, energy per access, wake time and an outline.
+     - minor
+     - Input setup and hold, idle and standby current, the wake time and the
+       power-up sequence are in the datasheet. The rest is open, for the drawn
+       macro.
+     - The datasheet's power-states section and its input timing table.
+   * - P1
+     - In standby the ibias clamp holds the pin near ground, so a bias source
+       that stays on sends its 9 to 11 uA into the clamp, and the standby
+       rows feed ibias from a rail of their own, outside the figure.
+     - serious
+     - Open, for standby as a chip draws it. The datasheet says that the
+       standby figures leave the bias source out.
+     - None yet.
+   * - P2
+     - The sequencer keeps clocking in standby, so its data flops and mode
+       flop load at every edge while sleep is high, and the standby rows stop
+       the clock.
+     - serious
+     - Open. The datasheet states the standby figures with the clock
+       stopped.
+     - None yet.
+   * - P3
+     - data_out is clamped low in standby and after wake holds a value that
+       depends on how long the macro slept and on the corner.
+     - moderate
+     - Open. The datasheet states data_out as undefined from sleep until the
+       first read.
+     - None yet.
+   * - P4
+     - macro_standby_hot_ua adds the sequencer's leakage from the
+       ff_100C_1v65 Liberty, while the kit's devices leak about 2.4 times
+       more at 125 C.
+     - moderate
+     - Open. The datasheet names the Liberty corner of that term.
+     - None yet.
+   * - P5
+     - A release of reset_n or sleep inside the run flop's recovery window of
+       a falling edge starts at either of two edges, and no window is timed.
+     - moderate
+     - Open. The datasheet says that a release right at a falling edge may
+       take either edge.
+     - None yet.
+   * - P6
+     - The planted fault reset_in_latch_enable fails logic_gates by its
+       protocol change, not by the race of D1.
+     - minor
+     - Open, for a fault that keeps the protocol and reopens the race.
+     - None yet.
+   * - P7
+     - The SDF holds the run flop's reset-to-output arcs at 0.000 ns, while
+       the Liberty times them at 0.10 to 0.68 ns.
+     - minor
+     - Open.
+     - None yet.
+   * - P8
+     - mode_change runs at ss and ff with 10 uA, while the tightest case is
+       fs, 125 C, 11 uA.
+     - moderate
+     - Open.
+     - None yet.
+   * - P9
+     - The datasheet's figures predated the faster launch and the tap-1
+       buffer, and enable_margin_over_lead_ns no longer measures a race.
+     - minor
+     - The datasheet and the README take their figures from one clean-clone
+       run. The goal stays, open for redefinition.
+     - The run named in the datasheet.

@@ -14,13 +14,18 @@ no cell is ever half-selected. The macro must read and write with zero bit error
 
 Only the sense timing differs between the modes. mode must be 1 before vdd falls below 1.62 V.
 
+A sleep pin puts the macro in standby for the long idle stretches of a keep-alive rail. The
+periphery's supply is then cut by a header, the reference divider and the delay-line bias carry
+no current, the wordlines are clamped low, and the array keeps its data from vdd anywhere from
+1.4 to 1.98 V. The first access may start 0.5 us after sleep falls.
+
 The datasheet for a chip team that integrates the macro, with its pins, timing, bias, results
 and plots, is doc/datasheet.md.
 
 ## Block diagram
 
 ```
- clk reset_n enable write address[3:0] data_in[15:0] mode
+ clk reset_n enable write address[3:0] data_in[15:0] mode sleep
    |
  [sequencer, SystemVerilog, in ngspice through d_cosim] -- bridges and transistor buffers
    | precharge_n  read_enable  write_enable  address_q[3:0]  data_q[15:0]  sense_start  mode_q
@@ -28,6 +33,7 @@ and plots, is doc/datasheet.md.
  [row_decoder] --rwl[15:0], wwl[15:0]--> 16 x [column] --> data_out[15:0]
  [delay_line]  --sense_enable---------> 16 x [column]      (ibias, 9 to 11 uA, from outside)
  [reference]   --vref-----------------> 16 x [column]
+ [standby]     --vdd_switched, clamps--> decoder, delay line, buffers, latches, write drivers
  column = 16 x [bitcell] + [precharge] + [write_driver] + [sense_latch]
 ```
 
@@ -54,48 +60,49 @@ applies.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | in | Rising edge latches the command and starts an access |
-| reset_n | in | Asynchronous reset of the sequencer's enables, active low |
+| reset_n | in | Active-low reset; clears the access enables at once and ends at a falling clock edge |
 | enable | in | Access in this cycle when high |
 | write | in | Write when high, read when low |
 | address[3:0] | in | Word address |
 | data_in[15:0] | in | Write data |
 | data_out[15:0] | out | Read data, held until the next read |
 | mode | in | 0 fast mode, 1 LV mode, loaded during reset and at every access |
+| sleep | in | 1 puts the macro in standby, holding its data; 0 for operation |
 | ibias | in | Delay-line bias, 10 uA nominal sunk into the macro, 9 to 11 uA allowed |
 | vdd, vss | supply | One supply for array, periphery and reference |
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit d2f9293 (2026-12-26), which ran
+Figures from one `.ci/run` on a clean clone of commit b1ec095 (2026-12-26), which ran
 `signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 8`
 (SIGNOFF PASS). Every bench that holds a column simulated the extracted drawn column, with the
-schematic decoder, delay line, reference and bridge buffers around it, and the sequencer's
-routed delays. The storage-core rows are on the schematic cell, as the specification asks.
-Worst means the worst over the row's corners and temperatures; mismatch rows use 30 samples a
-corner with fixed seeds. The one stretch row that is missed, offset_sigma_stretch, is printed and
-listed on signoff/pending.
+schematic decoder, delay line, reference, standby block and bridge buffers around it, and the
+sequencer's routed delays. The storage-core rows are on the schematic cell, as the specification
+asks. Worst means the worst over the row's corners and temperatures; mismatch rows use 30
+samples a corner with fixed seeds. The one stretch row that is missed, offset_sigma_stretch, is
+printed and listed on signoff/pending.
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
 | macro_typical: march, checkerboard and inverse, fast mode | 0 errors | 0 errors | tt | macro, extracted columns |
 | macro_fast: the same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
 | macro_lv: the same, low-voltage mode, 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
-| access_time, clock to data out at 1.62 V | at most 4 ns | 3.81 ns | ss, -40 C | extracted column |
-| offset_sigma, sense latch | at most 8 mV | 5.26 mV | ff, 125 C | extracted column |
-| offset_sigma_stretch | at most 5 mV (stretch) | 5.26 mV, missed, listed | ff, 125 C | extracted column |
-| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 487 mV | sf, 125 C | extracted column |
-| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 425 mV | sf, 125 C | extracted column |
+| access_time, clock to data out at 1.62 V | at most 4 ns | 3.11 ns | ss, -40 C | extracted column |
+| offset_sigma, sense latch | at most 8 mV | 5.71 mV | ff, 125 C | extracted column |
+| offset_sigma_stretch | at most 5 mV (stretch) | 5.71 mV, missed, listed | ff, 125 C | extracted column |
+| rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 490 mV | sf, 125 C | extracted column |
+| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 429 mV | sf, -40 C | extracted column |
 | hold SNM at 1.4 V, q low, mean / sigma | mean at least 180 mV | 516.1 / 12.2 mV | sf -40 C / sf -40 C | schematic cell |
 | hold SNM at 1.4 V, q high, mean / sigma | mean at least 180 mV | 518.0 / 8.9 mV | sf -40 C / fs 125 C | schematic cell |
 | write margin at 1.4 V, write 0, mean / sigma | mean at least 200 mV | 326.1 / 14.4 mV | fs 125 C / ss 125 C | schematic cell |
 | write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 324.6 / 14.4 mV | fs 125 C / sf 125 C | schematic cell |
 | retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
-| supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 184.9 uA | tt | macro, extracted columns |
-| model_access, model against the extracted column | within 15 % | 1.3 % (model 2.121 ns, column 2.094 ns) | ff, 125 C | model and extracted column |
+| supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 186.4 uA | tt | macro, extracted columns |
+| model_access, model against the extracted column | within 15 % | 1.6 % (model 1.906 ns, column 1.877 ns) | ff, 125 C | model and extracted column |
 | logic_bench, sequencer around the array model | 0 failures | 0 | | Icarus, RTL |
 | logic_reset, unknown outputs after reset | 0 outputs | 0 | | Icarus, RTL |
-| flow_setup_slack / flow_hold_slack, 5 % derate | at least 0 ns | 0.192 / 0.151 ns | ff_n40C_1v95, both | routed sequencer |
+| flow_setup_slack / flow_hold_slack, 5 % derate, every check session | at least 0 ns | 0.106 / 0.103 ns | ss_100C_1v40 / ff_n40C_1v95 | routed sequencer |
 | flow_violations | 0 | 0 | | routed sequencer |
 | column_area | reported | 659.7 um2 (6.0 by 109.95 um) | | drawn column |
 
@@ -103,49 +110,80 @@ The project's own rows, in the same run:
 
 | Row | Limit | Worst figure | At | Source |
 |---|---|---|---|---|
-| offset_mean, kick included | within 60 mV | -6.5 mV | fs, 125 C | extracted column |
-| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 487 / 756 mV | sf 125 C / fs 125 C | extracted column |
-| rbl_one_lv / rbl_zero_lv | at least 100 mV | 425 / 878 mV | sf 125 C / fs 125 C | extracted column |
-| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.93 ns | ss, -40 C | extracted column |
-| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 480 / 427 mV | sf, 125 C | extracted column |
-| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 559 / 799 mV | fs, 125 C | extracted column |
-| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 53 / 46 mV | ff -40 C / sf -40 C | extracted column |
-| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.026 ns | ss and ff, -40 and 125 C | extracted column |
+| offset_mean, kick included | within 60 mV | -5.6 mV | fs, 125 C | extracted column |
+| rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 490 / 833 mV | sf 125 C / fs 125 C | extracted column |
+| rbl_one_lv / rbl_zero_lv | at least 100 mV | 429 / 940 mV | sf -40 C / fs 125 C | extracted column |
+| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.23 ns | ss, -40 C | extracted column |
+| access_time_mismatch_mean / _sigma, 9 uA, 30 samples | mean at most 4 ns | 3.212 / 0.030 ns | ss, -40 C | extracted column |
+| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 496 / 423 mV | sf, 125 C | extracted column |
+| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 666 / 901 mV | fs, 125 C | extracted column |
+| write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 53 / 47 mV | ff -40 C / sf -40 C | extracted column |
+| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.012 ns | ss and ff, -40 and 125 C | extracted column |
 | reset_write_errors | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | decoder_onehot_errors | 0 errors | 0 | all corners, -40 and 125 C | schematic decoder |
 | model_march_errors, the model's march in both modes | 0 errors | 0 | all corners, -40 and 125 C | model |
 | decoder_enable_margin, at the low-voltage supply | at least 0 ns | 0.180 ns | ff, 125 C, 1.6 V | schematic decoder |
-| flow_enable_lead_lv, enables ahead of address_q at 1.4 V | at most 0.17 ns | -0.104 ns (the enables trail) | ss_100C_1v40 | routed sequencer |
-| flow_sequencer_current, 50 MHz, tt_025C_1v80 | reported | 58.9 uA | | routed sequencer, power report |
+| idle_current_fast / _lv, clock stopped, from vdd / vdd_lv | reported | 76.5 / 46.0 uA | ff, 125 C | macro, extracted columns |
+| idle_current_fast_typical / _lv_typical | reported | 20.2 / 16.8 uA | tt, 27 C | macro, extracted columns |
+| standby_current_fast, from vdd | reported | 4.59 uA | ff, 125 C, 1.98 V | macro, extracted columns |
+| standby_current_lv, from vdd_lv | at most 4 uA | 3.03 uA | ff, 125 C, 1.6 V | macro, extracted columns |
+| standby_current_lv_typical | at most 0.1 uA | 0.028 uA | tt, 27 C, 1.5 V | macro, extracted columns |
+| standby_hold_fast / _lv, words read after standby and 0.5 us of wake | 0 errors | 0 / 0 | all corners, -40 and 125 C | extracted column |
+| wake_vref_error_fast / _lv, vref at the first read after wake | reported | 4.98 / 4.27 mV | ss, 125 C | extracted column |
+| wake_zero, wake_one, wake_cold, each mode | 0 errors | 0 | fs 125 C 11 uA, sf 125 C 9 uA, ss -40 C 9 uA | extracted column |
+| power_up_zero / power_up_cold, each mode, 0.1 and 10 us ramps | 0 errors | 0 | fs 125 C 11 uA, ss -40 C 9 uA | extracted column |
+| keep_alive_errors, vdd from 1.98 to 1.4 V and back while idle | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
+| logic_gates, routed netlist with the flow's SDF | 0 failures | 0 | ss_n40C_1v60, ss_n40C_1v40, ff_n40C_1v95 | routed sequencer in Icarus |
+| flow_setup_slack_clk / flow_hold_slack_clk | at least 0 ns | 0.703 / 0.261 ns | | routed sequencer |
+| flow_setup_slack_gating / flow_hold_slack_gating | at least 0 ns | 3.601 / 0.240 ns | | routed sequencer |
+| flow_address_lead / flow_address_after_read_enable | at least 0 ns | 4.670 / 0.373 ns | | routed sequencer |
+| flow_write_data_lag / flow_address_after_write_enable | at least 0 ns | 0.168 / 0.103 ns | | routed sequencer |
+| flow_mode_lag | at least 0 ns | 0.106 ns | | routed sequencer |
+| flow_phase_budget, phase outputs against 1.5 ns | at least 0 ns | 0.089 ns | ss_n40C_1v60, ss_100C_1v60 | routed sequencer |
+| flow_enable_fall_margin | at least 0 ns | 0.076 ns | ff at 1.95 and 1.65 V | routed sequencer |
+| flow_enable_lead_lv, enables ahead of address_q at 1.4 V | at most 0.17 ns | -24.094 ns (the enables trail) | 1.4 V, slow Liberty | routed sequencer |
+| flow_sequencer_current, 50 MHz, tt_025C_1v80 | reported | 53.0 uA | | routed sequencer, power report |
+| flow_sequencer_leakage_tt / _ff | reported | 0.19 / 439.6 nA | tt_025C_1v80 / ff_100C_1v65 | routed sequencer, power report |
 | column_zero_development (signoff/column.toml), rwl to vref - 100 mV | at most 0.4 ns | 0.14 ns | ss | extracted column alone |
 
 Margins and sums, each from the goals of the same run. The margins take the worst mean with the
 worst sigma over corners and temperatures. The read margins take the smallest signal of each data
 value, ibias ends included, less the largest mean latch offset and five sigmas of the read path
-(30 samples at fs, 125 C: 3.3 and 71.9 mV for a 1 and a 0 in fast mode, 2.5 and 36.7 mV in
-low-voltage mode) and the latch combined.
+(30 samples where each value's signal is smallest, a 1 at sf, 125 C and 9 uA, a 0 at fs, 125 C
+and 11 uA: 4.4 and 84.6 mV in fast mode, 3.6 and 21.3 mV in low-voltage mode) and the latch
+combined.
 
 | Goal | Bound | Figure |
 |---|---|---|
 | Hold SNM, q low / q high, mean minus five sigma | at least 180 mV | 455.4 / 473.6 mV |
 | Write margin, write 0 / write 1, mean minus five sigma | at least 200 mV | 254.3 / 252.5 mV |
 | Retention voltage, q low / q high, mean plus five sigma | 500 mV stretch | 462.2 / 463.3 mV, met |
-| Read margin of a 1 / a 0, fast mode | at least 0 mV | 442.6 / 192.3 mV |
-| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 389.5 / 607.5 mV |
-| Macro current, transistors plus routed sequencer (design review R10) | at most 250 uA | 243.8 uA |
-| Access-enable margin less the enables' lead (second review S5) | at least 0 ns | 0.284 ns |
+| Read access, mean plus five sigma, ss, -40 C, 9 uA (design review D2) | at most 4 ns | 3.36 ns |
+| Read margin of a 1 / a 0, fast mode | at least 0 mV | 448.4 / 235.8 mV |
+| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 383.9 / 785.7 mV |
+| Macro current, transistors plus routed sequencer (design review R10) | at most 250 uA | 239.4 uA |
+| Standby from vdd_lv plus the sequencer's leakage, ff, 125 C, 1.6 V | at most 4 uA | 3.47 uA |
+| The same at tt, 27 C, 1.5 V | at most 0.1 uA | 0.028 uA |
+| Access-enable margin less the enables' lead (second review S5) | at least 0 ns | 24.3 ns, no longer a race (see below) |
 
-The planted faults are caught in the same run: predecoder_alias by decoder_onehot_errors (32
-wrong wordline levels at every corner), delay_tap_capacitor_moved, the tap-1 capacitor of the
-delay line tied to the tap-2 node, by the model's march at fs, 125 C (288 wrong bits), and
-mode_load_access_only, mode_q loaded only at an access, by logic_bench (21 failures). The drawn
-column's own fault, data_via_dropped, a via dropped in the drawn write driver, is caught by LVS
-of the column. The drawn column is clean in the kit's KLayout deck and in Magic's full rules and
-matches its schematic in netgen (163 devices, 40 ports). The crossings of the specification's
+The standby figures hold with the clock stopped and the ibias source off or counted apart, and
+the hot sum takes the sequencer's leakage from the kit's Liberty at 100 C, as the datasheet
+says; each of these is an open case of the review of the power states (P1, P2 and P4 in
+doc/design_review.rst). The access-enable goal reads 24.3 ns because address_q now settles
+while the clock is low, so the enables trail it by most of the low phase.
+
+The planted faults are caught in the same run: predecoder_alias by decoder_onehot_errors,
+delay_tap_capacitor_moved, the tap-1 capacitor of the delay line tied to the tap-2 node, by the
+model's march at fs, 125 C, mode_load_access_only, mode_q loaded only at an access, by
+logic_bench, and reset_in_latch_enable, reset put back into the phase latches' enable, by
+logic_gates. The drawn column's own fault, data_via_dropped, a via dropped in the drawn write
+driver, is caught by LVS of the column. The drawn column is clean in the kit's KLayout deck and
+in Magic's full rules and matches its schematic in netgen. The crossings of the specification's
 ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing sweeps in
-doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md. The commits
-after d2f9293 change only the model-march script's job count, the plot generator's captions, the wording of
-signoff/pending, one rewrapped comment in cells/periphery.spice, and documents and plots made by runs that each document names.
+doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md; each names
+its own run, made on earlier circuits. The commits after b1ec095 change only documents, the
+reason of the offset stretch on signoff/pending, the datasheet's plots, which name their own
+run, and how the plot script names a changed file in its captions.
 
 ## Running it
 
@@ -154,13 +192,29 @@ image), ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, OpenROAD with 
 OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and Python 3 with
 the packages in requirements.txt. `.ci/run` installs the rest.
 
-The main job, the checkerboard march on the whole macro in fast mode at the typical corner:
+The main job is the checkerboard march on the whole macro in fast mode at the typical corner and
+27 C. `make march` builds what it needs (about 2 minutes the first time, most of it the
+sequencer's flow), then runs the march on one core in 10 to 12 minutes. signoff prints its table
+only at the end, so the command prints a line at each tenth of the simulated run:
 
 ```
-make && signoff sim signoff/dingo_bank.toml macro_fast --corner tt -j 3
+make march
 ```
 
-The tests, the pytest suite and then the whole sign-off of the drawn column and of the macro:
+```
+macro_fast at tt, 27 C: building the netlist and the extracted column
+macro_fast at tt, 27 C: simulated 130 of 1308 ns
+...
+macro_fast at tt, 27 C: simulated 1177 of 1308 ns
+row macro_typical, met on the schematic: 0 errors (at most 0) at tt temp=27.0
+```
+
+The columns in this run are the extracted drawing, and the decoder, delay line, reference and
+standby block are schematics.
+
+`make test` runs the pytest suite and then the whole sign-off of the drawn column and of the
+macro. It takes about an hour on 8 cores: 61.5 minutes and 460 CPU-minutes in the run named
+above, over the 50 minutes that a CI run may take. doc/design_notes.md gives each bench's cost.
 
 ```
 make test

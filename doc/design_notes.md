@@ -576,3 +576,105 @@ on three low-voltage rows that did not name the supply they run from. On the sam
 run at xtrtol=3 took about an eighth more CPU than that at 7. A 2-core runner would need about
 136 minutes at the same CPU time, over a 120-minute CI run, so the model, logic and flow still to come must be
 paid for by shorter macro runs.
+
+## Run time with the power states
+
+**The power states took the CI run to 58 minutes.** The clean-clone CI run of commit 18d15de
+signed off in 3,500 s, over the 50 minutes that a CI run may take on 8 cores. The standby block
+made each macro run about a tenth longer: the first 330 ns of macro_fast at ff, -40 C took 249 s
+of transient time against 215 s on the circuits of commit d2f9293, and 221 s with vdd_switched
+tied to vdd (runs side by side with others). Twelve whole-macro standby runs, 26 standby and wake runs,
+8 power-up runs, 4 keep-alive runs, 30 access samples and the gate-level bench came on top. The
+changes below each kept the figures they touch.
+
+**Solver settings did not shorten the macro runs.** A macro run takes about five Newton
+iterations a time point, and three quarters of its time goes into loading the devices. On the first
+330 ns of macro_fast at ff, -40 C against 249 s of transient time: vntol=1e-5 237 s, abstol of
+1e-11 or 1e-10 241 s, chgtol=1e-13 247 s (a third fewer time points but as many iterations),
+itl4=30 255 s, bypass off 281 s, Gear integration 265 s, xmu=0.4 242 s. reltol=2e-3 took 194 s,
+but it widens the truncation tolerance as a looser xtrtol does, which misread a latch before, so
+none of these was kept.
+
+**Huge pages took a tenth off the macro runs.** A macro run holds 2.7 GB, most of it the model
+cards that every kit transistor carries. With glibc's transparent huge pages
+(GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the Makefile) the first 330 ns of macro_fast took
+803 CPU-s against 892 CPU-s over ff, -40 C, tt, 27 C, ss, -40 C and ff, 125 C, one run of each
+kind at each corner, eight side by side, at the same peak memory.
+
+**The read-path rig ran on the default sparse solver.** The macro decks asked for KLU and the
+rig, the decoder bench, the enable bench and the model's periphery deck did not. With KLU the
+access bench at ss, -40 C (four runs, two with mismatch) took 171 against 243 CPU-s, keep_alive
+at ss, -40 C 109 against 177 s, the standby_fast runs at fs, 125 C 115 against 178 s, and the
+model bench 85 against 95 s (keep_alive and standby_fast with huge pages on the KLU side only,
+the others with huge pages on both), with the same figures to the last printed digit except the access
+times, which moved by up to 11 ps within the step control's own spread. The offset bench gained
+nothing and stays as it was.
+
+**bypass gave the decoder bench a wrong wordline.** With `.option klu bypass=1` the decoder bench
+at ff, -40 C printed a deselected wordline peaking at 708 mV, where KLU alone and the default
+solver give 0.43 mV. bypass reuses a device's last currents while its voltages move less than the
+tolerance, and a wordline driver that turns on slowly can sit under it. The decoder and the rig
+run without bypass. The macro decks keep it, since their figure is read data and every macro run
+read right, and a macro run without bypass costs an eighth more.
+
+**A 500 ps step cap put 63 ps of error into mode_change's tap figure.** mode_change_tap compares
+two sense-enable delays and is bound at 0.1 ns. At ff, -40 C it read 0.0073 ns with a 50 ps cap,
+0.051 ns with 100 ps, 0.033 ns with 200 ps and 0.070 ns with 500 ps, so the bench keeps 50 ps.
+The caps kept elsewhere were compared with a fine cap on the figure of each row: access 100 ps
+(19 ps longer than with 5 ps, at ss, -40 C, 9 uA) and rbl_fast 200 ps (a 0 7 mV and a 1 4 mV
+smaller than with 10 ps), where the error moves each figure toward its limit, and reset_write
+200 ps, which reads data only. The read-path benches also release reset one cycle earlier,
+after the first rising edge has loaded mode, and stop one cycle sooner.
+
+**A 10 ns step cap misread words after wake.** The standby benches had gone from a 1 ns to a
+10 ns cap after a comparison at fs, 125 C alone. In the clean-clone CI run of commit 8cad77e,
+standby_hold_fast read one wrong bit at ss, -40 C and standby_hold_lv four over ss, -40 C,
+ss, 125 C and tt, -40 C, each in a read after wake. With the 1 ns cap back the same corners
+read right (`signoff sim` of both benches at ss and tt, -40 and 125 C, at each ibias that their
+rows use), so the long steps, not the circuit, gave the wrong bits.
+
+**The whole CI still takes an hour.** `.ci/run` on a clean clone of commit b1ec095, beside a copy
+of the shared folder, with an empty HOME on the 8-CPU machine, printed "CI time: 3692 s"
+(61.5 min) and used 460 CPU-minutes (27,223 s user and 387 s system under `/usr/bin/time -v`),
+over the 50 minutes and 400 CPU-minutes that a CI run may take. Both configurations signed off
+(SIGNOFF PASS). Its largest process took 2,745,168 KiB. The run of commit 8cad77e before it took
+62.2 min and 463 CPU-minutes. The table gives each bench's runs in the sign-off of the macro,
+from the start and end of each run's log (one core a run, so wall time is CPU time), and when
+its first run started and its last ended, counted from the first start. The spec rows took
+3,460 s with 8 jobs, the planted faults 99 s and `make` with the flow about 2 minutes.
+
+| Bench | Runs | CPU-minutes | Longest run, s | Minutes into the run |
+|---|---|---|---|---|
+| macro_fast | 11 | 140.3 | 1,055 | 0.0 to 23.9 |
+| macro_lv | 10 | 129.4 | 880 | 13.1 to 38.9 |
+| access | 41 | 25.8 | 47 | 26.2 to 44.9 |
+| offset | 300 | 16.9 | 7 | 29.6 to 35.5 |
+| rbl_lv | 73 | 14.5 | 16 | 35.9 to 47.6 |
+| retention | 300 | 14.3 | 5 | 37.9 to 39.9 |
+| rbl_fast | 73 | 12.2 | 14 | 35.5 to 46.0 |
+| mode_change | 4 | 12.1 | 196 | 47.4 to 50.7 |
+| model | 10 | 11.0 | 81 | 39.9 to 42.0 |
+| standby_fast | 13 | 10.7 | 57 | 51.4 to 54.5 |
+| standby_current_lv | 6 | 9.7 | 103 | 50.2 to 52.4 |
+| standby_lv | 13 | 9.3 | 48 | 52.6 to 54.5 |
+| standby_current | 6 | 8.3 | 85 | 48.6 to 51.4 |
+| keep_alive | 4 | 7.6 | 138 | 55.1 to 57.6 |
+| power_up_fast | 4 | 5.3 | 97 | 54.1 to 56.0 |
+| supply_current | 1 | 5.0 | 301 | 39.9 to 44.9 |
+| hold_snm | 300 | 4.3 | 1 | 36.3 to 37.4 |
+| power_up_lv | 4 | 3.3 | 56 | 54.4 to 55.5 |
+| decoder | 10 | 2.8 | 22 | 47.8 to 48.8 |
+| write_margin | 300 | 2.7 | 0 | 37.4 to 37.9 |
+| reset_write | 4 | 1.8 | 36 | 47.5 to 48.2 |
+| logic_gates | 1 | 1.8 | 108 | 55.7 to 57.5 |
+| flow | 1 | 1.5 | 87 | 41.0 to 42.5 |
+| enable_delay | 10 | 0.9 | 7 | 55.4 to 55.7 |
+| logic_bench, logic_reset | 2 | under 0.1 | 1 | 41.0 |
+| all | | 451.5 | | 0 to 57.6 |
+
+The 21 march runs are 60 % of it, and with supply_current and the standby-current runs the whole
+macro takes two thirds. They run first and side by side, eight at a time, and each then takes
+about a third longer than alone: macro_fast at tt, 27 C took 680 CPU-s alone (commit 18d15de,
+the review of the power states) and 914 s in the run of commit 8cad77e. So the CI budget is
+missed, and what remains is the cost of a macro run itself. A 2-core runner would need about
+230 minutes, over a 120-minute CI run.
