@@ -194,7 +194,8 @@ the packages in requirements.txt. `.ci/run` installs the rest.
 
 The main job is the checkerboard march on the whole macro in fast mode at the typical corner and
 27 C. `make march` builds what it needs (about 2 minutes the first time, most of it the
-sequencer's flow), then runs the march on one core in 10 to 12 minutes. signoff prints its table
+sequencer's flow), then runs the march on one core in about 12 minutes (12.5 minutes and
+742 CPU-s after the CI run of b1ec095). signoff prints its table
 only at the end, so the command prints a line at each tenth of the simulated run:
 
 ```

@@ -674,7 +674,8 @@ its first run started and its last ended, counted from the first start. The spec
 
 The 21 march runs are 60 % of it, and with supply_current and the standby-current runs the whole
 macro takes two thirds. They run first and side by side, eight at a time, and each then takes
-about a third longer than alone: macro_fast at tt, 27 C took 680 CPU-s alone (commit 18d15de,
-the review of the power states) and 914 s in the run of commit 8cad77e. So the CI budget is
-missed, and what remains is the cost of a macro run itself. A 2-core runner would need about
+about a quarter longer than alone: macro_fast at tt, 27 C took 727 s of transient time in
+`make march` after the CI run (the datasheet plots ran beside it for its first four minutes) and
+895 s in the CI run, both in 39,302 iterations. So the CI budget is missed, and what remains is
+the cost of a macro run itself. A 2-core runner would need about
 230 minutes, over a 120-minute CI run.
