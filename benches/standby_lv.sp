@@ -12,8 +12,7 @@
 + v(rwl8) v(rwl9) v(rwl10) v(rwl11) v(rwl12) v(rwl13) v(rwl14) v(rwl15)
 + v(wwl0) v(wwl1) v(wwl2) v(wwl3) v(wwl4) v(wwl5) v(wwl6) v(wwl7)
 + v(wwl8) v(wwl9) v(wwl10) v(wwl11) v(wwl12) v(wwl13) v(wwl14) v(wwl15)
-* A 10 ns step cap, as in standby_fast, whose reads and vref error at fs, 125 C and 11 uA were
-* those of a 1 ns cap.
+* A 1 ns step cap, as in standby_fast. With 10 ns the first reads after wake came out wrong.
 .tran 10p {first_read + 2*period} 0 1n
 
 .control

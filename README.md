@@ -183,7 +183,8 @@ ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing swe
 doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md; each names
 its own run, made on earlier circuits. The commits after b1ec095 change only documents, the
 reason of the offset stretch on signoff/pending, the datasheet's plots, which name their own
-run, and how the plot script names a changed file in its captions.
+run, how the plot script names a changed file in its captions, and a comment in
+benches/standby_lv.sp that still named the 10 ns step cap.
 
 ## Running it
 
