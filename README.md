@@ -99,7 +99,7 @@ printed and listed on signoff/pending.
 | retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
 | supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 186.4 uA | tt | macro, extracted columns |
-| model_access, model against the extracted column | within 15 % | 1.6 % (model 1.906 ns, column 1.877 ns) | ff, 125 C | model and extracted column |
+| model_access, model against the extracted column, fast mode | within 15 % | 1.6 % (model 1.906 ns, column 1.877 ns) | ff, 125 C | model and extracted column |
 | logic_bench, sequencer around the array model | 0 failures | 0 | | Icarus, RTL |
 | logic_reset, unknown outputs after reset | 0 outputs | 0 | | Icarus, RTL |
 | flow_setup_slack / flow_hold_slack, 5 % derate, every check session | at least 0 ns | 0.106 / 0.103 ns | ss_100C_1v40 / ff_n40C_1v95 | routed sequencer |

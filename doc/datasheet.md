@@ -293,7 +293,7 @@ others).
 | Data retention voltage, q low, mean / sigma, stretch | mean at most 500 mV | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | Data retention voltage, q high, mean / sigma, stretch | mean at most 500 mV | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
 | Supply current of the transistors, alternating read and write at 50 MHz, 1.8 V, 27 C, divider included | at most 250 uA | 186.4 uA | tt | macro on transistors, extracted columns |
-| Model read access against the extracted column | within 15 % | 1.6 % (1.906 against 1.877 ns) | ff, 125 C | model and extracted column |
+| Model read access against the extracted column, fast mode | within 15 % | 1.6 % (1.906 against 1.877 ns) | ff, 125 C | model and extracted column |
 | Model march in both modes at the corner's own parameters | 0 errors | 0 | all corners, -40 and 125 C | model |
 | Sequencer bench around the array model | 0 failures | 0 | | RTL in Icarus |
 | Sequencer reset test, unknown outputs | 0 outputs | 0 | | RTL in Icarus |
