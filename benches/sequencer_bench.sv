@@ -27,7 +27,7 @@ module sequencer_bench;
     end
 
     // macro pins
-    logic        reset_n = 1'b1;
+    logic        reset_n = 1'b0;
     logic        enable = 1'b0;
     logic        write = 1'b0;
     logic [3:0]  address = 4'd0;
@@ -510,8 +510,7 @@ module sequencer_bench;
         next_mode = 1'b0;
         releases = '{1.5, 4.0, 6.5, 9.7, 10.3, 12.5, 15.0, 18.0};
 
-        // reset from power-up, one picosecond after time 0 so that it is an edge
-        #0.001 reset_n = 1'b0;
+        // reset held from power-up
         #(SETTLE);
         phase_watch = 1'b1;
         @(posedge clk);

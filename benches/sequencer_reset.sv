@@ -24,6 +24,46 @@ module sequencer_reset;
 
     sequencer dut (.*);
 
+    // Power-up: reset_n low from time 0 over the first rising edge, with mode at 1, once with
+    // enable low and once with enable high. A level that a variable starts at is no edge, so
+    // only a clear held as a level makes the outputs known here.
+    logic        power_up_clk = 1'b0;
+    logic        power_up_reset_n = 1'b0;
+    logic [1:0]  power_up_enable = 2'b10;
+    logic [24:0] power_up_outputs [2];
+    logic [24:0] power_up_unknown [2] = '{'0, '0};
+
+    for (genvar k = 0; k < 2; k++) begin : power_up
+        logic        precharge_n;
+        logic        read_enable;
+        logic        write_enable;
+        logic        sense_start;
+        logic        mode_q;
+        logic [3:0]  address_q;
+        logic [15:0] data_q;
+
+        sequencer dut (
+            .clk          (power_up_clk),
+            .reset_n      (power_up_reset_n),
+            .enable       (power_up_enable[k]),
+            .write        (1'b0),
+            .address      (4'd0),
+            .data_in      (16'd0),
+            .mode         (1'b1),
+            .sleep        (1'b0),
+            .precharge_n  (precharge_n),
+            .read_enable  (read_enable),
+            .write_enable (write_enable),
+            .sense_start  (sense_start),
+            .mode_q       (mode_q),
+            .address_q    (address_q),
+            .data_q       (data_q)
+        );
+
+        assign power_up_outputs[k] = {data_q, address_q, mode_q, sense_start, write_enable, read_enable,
+                                      precharge_n};
+    end
+
     // one flag a bit, so each unknown bit counts once however often it is seen
     logic [24:0] unknown_seen = '0;
     int          checks = 0;
@@ -54,10 +94,31 @@ module sequencer_reset;
         end
     endtask
 
+    task automatic check_power_up(string where, int count);
+        logic [24:0] value;
+        checks++;
+        for (int k = 0; k < 2; k++) begin
+            value = power_up_outputs[k];
+            for (int i = 0; i < count; i++) begin
+                if ($isunknown(value[i])) begin
+                    $display("unknown %s = %b %s, enable %0d, at %0.1f ns", bit_name(i), value[i], where, k,
+                             $realtime);
+                    power_up_unknown[k][i] = 1'b1;
+                end
+            end
+        end
+    endtask
+
     initial begin
-        // Reset from power-up, clock still low: the four enables are gated by the clock and the
-        // run flop, so they must be known before the first edge. reset_n falls 1 ps after time 0,
-        // since a level that a variable starts at is no edge, and the run flop clears on an edge.
+        #1 check_power_up("under reset from time 0, before any clock edge", 4);
+        #(PERIOD / 2 - 1) power_up_clk = 1'b1;
+        #(PERIOD / 4) check_power_up("under reset from time 0, first high phase", 25);
+        #(PERIOD / 4) power_up_clk = 1'b0;
+        #0.1 check_power_up("under reset from time 0, at the falling edge after the first rising edge", 25);
+    end
+
+    initial begin
+        // reset asserted by an edge just after time 0, clock still low
         #0.001 reset_n = 1'b0;
         #1;
         check("under reset, before any clock edge", 4);
@@ -95,7 +156,8 @@ module sequencer_reset;
         #(PERIOD / 4) check("after the second release, clock high", 25);
 
         $display("checks = %0d", checks);
-        $display("unknown_outputs = %0d", $countones(unknown_seen));
+        $display("unknown_outputs = %0d",
+                 $countones(unknown_seen) + $countones(power_up_unknown[0]) + $countones(power_up_unknown[1]));
         $finish;
     end
 

@@ -9,7 +9,8 @@ read cell by cell and bench by bench and its read path probed, which gave C1
 to C6, and the macro that met every row was read block by block and probed on
 the extracted column, on the routed sequencer in Icarus and on the model, which
 gave D1 to D9. The power states were then read block by block and probed on the
-read-path rig, the whole macro and the routed sequencer, which gave P1 to P9.
+read-path rig, the whole macro and the routed sequencer, which gave P1 to P9,
+and the sequencer's RTL against the datasheet's power-up gave P10.
 The table keeps each failing case, its severity, the fix, and the test or run
 that covers it. A run named here is
 a signoff row or bench of signoff/dingo_bank.toml, and "pending" means the
@@ -429,3 +430,9 @@ figures the README and the datasheet give.
      - The datasheet and the README take their figures from one clean-clone
        run. The goal stays, open for redefinition.
      - The run named in the datasheet.
+   * - P10
+     - reset_n held low from time 0 gave the RTL's run flop no edge, so
+       outputs stayed unknown through the first high phase.
+     - minor
+     - Outputs gated by the level of stop as well as run.
+     - logic_reset, logic_bench and logic_gates.

@@ -38,6 +38,12 @@ module sequencer (
             run <= 1'b1;
     end
 
+    // The flop's clear is a level in the gates, but a stop held from time 0 gives the RTL no
+    // edge, so the outputs take the level of stop as well as run.
+    logic held;
+
+    assign held = stop || !run;
+
     // phase gates, open while clk is low
     logic read_gate;
     logic write_gate;
@@ -50,10 +56,10 @@ module sequencer (
     end
 
     // precharge_n is high, precharge off, for the read phase only
-    assign read_enable  = clk & read_gate & run;
-    assign sense_start  = clk & read_gate & run;
-    assign precharge_n  = clk & read_gate & run;
-    assign write_enable = clk & write_gate & run;
+    assign read_enable  = clk & read_gate & ~held;
+    assign sense_start  = clk & read_gate & ~held;
+    assign precharge_n  = clk & read_gate & ~held;
+    assign write_enable = clk & write_gate & ~held;
 
     // The address passes while clk is low, so it has settled before the rising edge, as the
     // phase gates have, and the phase outputs need not wait for a flop.
@@ -62,27 +68,28 @@ module sequencer (
             address_q = address;
     end
 
-    // Mode loads at every rising edge while run is low, in reset or sleep, as well as at each
-    // access, so the first read after reset already uses the low-voltage tap when mode is held at 1.
+    // Mode loads at every rising edge while held, in reset or sleep and until the falling edge
+    // that ends them, as well as at each access, so the first read after reset already uses the
+    // low-voltage tap when mode is held at 1.
     always_ff @(posedge clk) begin
-        if (!run || enable)
+        if (held || enable)
             mode_q <= mode;
     end
 
-    // The write data takes its own gated clock, which runs only for writes and while run is low:
+    // The write data takes its own gated clock, which runs only for writes and while held:
     // the 16 data flops are most of the sequencer's clock load.
     logic data_gate;
     logic data_clock;
 
     always_latch begin
         if (!clk)
-            data_gate = !run | (enable & write);
+            data_gate = held | (enable & write);
     end
 
     assign data_clock = clk & data_gate;
 
     always_ff @(posedge data_clock) begin
-        if (!run)
+        if (held)
             data_q <= 16'd0;
         else
             data_q <= data_in;

@@ -353,9 +353,15 @@ group that should hold checks now fails its session when it holds none.
 the routed netlist, so Icarus cannot place their wires. logic_gates allows these two and fails on
 any other cell or arc without a delay.
 
-**The run flop started unknown in the RTL benches.** A reset level present from time 0 gives no
-edge, so the asynchronous clear never ran. The benches drop reset_n 1 ps after time 0, as at
-power-up.
+**The RTL's outputs were unknown after a reset held from time 0.** A stop level present from
+time 0 gives the run flop's asynchronous clear no edge, so run stayed unknown until the first
+falling edge, and with it the phase outputs in the first high phase (enable high) and mode_q's
+load (enable low). The routed flop's clear is a level, so the gates were right. The phase
+outputs, the mode load and the data gate now take held, the level of stop or a cleared run, and
+logic_reset runs reset_n low from time 0 over a rising edge with enable low and high. The logic
+bench and logic_gates hold reset from time 0 as well. In the flow the change moved phase-output
+delays by -28 ps and the data flops by +48 ps at ss_n40C_1v60, and flow_write_data_lag went from
+0.168 to 0.040 ns (flow bench).
 
 ## Standby
 
