@@ -30,18 +30,10 @@ module sequencer_reset;
     logic        power_up_clk = 1'b0;
     logic        power_up_reset_n = 1'b0;
     logic [1:0]  power_up_enable = 2'b10;
-    logic [24:0] power_up_outputs [2];
+    wire  [1:0][24:0] power_up_outputs;
     logic [24:0] power_up_unknown [2] = '{'0, '0};
 
     for (genvar k = 0; k < 2; k++) begin : power_up
-        logic        precharge_n;
-        logic        read_enable;
-        logic        write_enable;
-        logic        sense_start;
-        logic        mode_q;
-        logic [3:0]  address_q;
-        logic [15:0] data_q;
-
         sequencer dut (
             .clk          (power_up_clk),
             .reset_n      (power_up_reset_n),
@@ -51,17 +43,14 @@ module sequencer_reset;
             .data_in      (16'd0),
             .mode         (1'b1),
             .sleep        (1'b0),
-            .precharge_n  (precharge_n),
-            .read_enable  (read_enable),
-            .write_enable (write_enable),
-            .sense_start  (sense_start),
-            .mode_q       (mode_q),
-            .address_q    (address_q),
-            .data_q       (data_q)
+            .precharge_n  (power_up_outputs[k][0]),
+            .read_enable  (power_up_outputs[k][1]),
+            .write_enable (power_up_outputs[k][2]),
+            .sense_start  (power_up_outputs[k][3]),
+            .mode_q       (power_up_outputs[k][4]),
+            .address_q    (power_up_outputs[k][8:5]),
+            .data_q       (power_up_outputs[k][24:9])
         );
-
-        assign power_up_outputs[k] = {data_q, address_q, mode_q, sense_start, write_enable, read_enable,
-                                      precharge_n};
     end
 
     // one flag a bit, so each unknown bit counts once however often it is seen
