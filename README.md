@@ -73,7 +73,7 @@ applies.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit b1ec095 (2026-12-26), which ran
+Figures from one `.ci/run` on a clean clone of commit 277d47b (2026-12-27), which ran
 `signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 8`
 (SIGNOFF PASS). Every bench that holds a column simulated the extracted drawn column, with the
 schematic decoder, delay line, reference, standby block and bridge buffers around it, and the
@@ -87,22 +87,22 @@ printed and listed on signoff/pending.
 | macro_typical: march, checkerboard and inverse, fast mode | 0 errors | 0 errors | tt | macro, extracted columns |
 | macro_fast: the same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
 | macro_lv: the same, low-voltage mode, 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | macro, extracted columns |
-| access_time, clock to data out at 1.62 V | at most 4 ns | 3.11 ns | ss, -40 C | extracted column |
+| access_time, clock to data out at 1.62 V | at most 4 ns | 3.08 ns | ss, -40 C | extracted column |
 | offset_sigma, sense latch | at most 8 mV | 5.71 mV | ff, 125 C | extracted column |
 | offset_sigma_stretch | at most 5 mV (stretch) | 5.71 mV, missed, listed | ff, 125 C | extracted column |
 | rbl_signal_fast, 15 worst-case leakers | at least 100 mV | 490 mV | sf, 125 C | extracted column |
-| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 429 mV | sf, -40 C | extracted column |
+| rbl_signal_lv, 15 worst-case leakers | at least 100 mV | 424 mV | sf, -40 C | extracted column |
 | hold SNM at 1.4 V, q low, mean / sigma | mean at least 180 mV | 516.1 / 12.2 mV | sf -40 C / sf -40 C | schematic cell |
 | hold SNM at 1.4 V, q high, mean / sigma | mean at least 180 mV | 518.0 / 8.9 mV | sf -40 C / fs 125 C | schematic cell |
 | write margin at 1.4 V, write 0, mean / sigma | mean at least 200 mV | 326.1 / 14.4 mV | fs 125 C / ss 125 C | schematic cell |
 | write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 324.6 / 14.4 mV | fs 125 C / sf 125 C | schematic cell |
 | retention voltage, q low, mean / sigma | mean at most 500 mV (stretch) | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | retention voltage, q high, mean / sigma | mean at most 500 mV (stretch) | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
-| supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 186.4 uA | tt | macro, extracted columns |
-| model_access, model against the extracted column, fast mode | within 15 % | 1.6 % (model 1.906 ns, column 1.877 ns) | ff, 125 C | model and extracted column |
+| supply_current, read and write at 50 MHz, 1.8 V, 27 C, transistors | at most 250 uA | 185.9 uA | tt | macro, extracted columns |
+| model_access, model against the extracted column, fast mode | within 15 % | 1.6 % (model 1.895 ns, column 1.866 ns) | ff, 125 C | model and extracted column |
 | logic_bench, sequencer around the array model | 0 failures | 0 | | Icarus, RTL |
 | logic_reset, unknown outputs after reset | 0 outputs | 0 | | Icarus, RTL |
-| flow_setup_slack / flow_hold_slack, 5 % derate, every check session | at least 0 ns | 0.106 / 0.103 ns | ss_100C_1v40 / ff_n40C_1v95 | routed sequencer |
+| flow_setup_slack / flow_hold_slack, 5 % derate, every check session | at least 0 ns | 0.040 / 0.151 ns | ss_n40C_1v40 / ff_n40C_1v95 | routed sequencer |
 | flow_violations | 0 | 0 | | routed sequencer |
 | column_area | reported | 659.7 um2 (6.0 by 109.95 um) | | drawn column |
 
@@ -112,13 +112,13 @@ The project's own rows, in the same run:
 |---|---|---|---|---|
 | offset_mean, kick included | within 60 mV | -5.6 mV | fs, 125 C | extracted column |
 | rbl_one_fast / rbl_zero_fast, each data value | at least 100 mV | 490 / 833 mV | sf 125 C / fs 125 C | extracted column |
-| rbl_one_lv / rbl_zero_lv | at least 100 mV | 429 / 940 mV | sf -40 C / fs 125 C | extracted column |
-| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.23 ns | ss, -40 C | extracted column |
-| access_time_mismatch_mean / _sigma, 9 uA, 30 samples | mean at most 4 ns | 3.212 / 0.030 ns | ss, -40 C | extracted column |
-| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 496 / 423 mV | sf, 125 C | extracted column |
-| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 666 / 901 mV | fs, 125 C | extracted column |
+| rbl_one_lv / rbl_zero_lv | at least 100 mV | 424 / 943 mV | sf -40 C / fs 125 C | extracted column |
+| access_time_bias_low, ibias 9 uA | at most 4 ns | 3.20 ns | ss, -40 C | extracted column |
+| access_time_mismatch_mean / _sigma, 9 uA, 30 samples | mean at most 4 ns | 3.184 / 0.027 ns | ss, -40 C | extracted column |
+| rbl_one_fast_bias_low / rbl_one_lv_bias_low, ibias 9 uA | at least 100 mV | 496 / 428 mV | sf, 125 C | extracted column |
+| rbl_zero_fast_bias_high / rbl_zero_lv_bias_high, ibias 11 uA | at least 100 mV | 666 / 906 mV | fs, 125 C | extracted column |
 | write_bitline_swing_fast / _lv, data_in changing during reads | at most 100 mV | 53 / 47 mV | ff -40 C / sf -40 C | extracted column |
-| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.012 ns | ss and ff, -40 and 125 C | extracted column |
+| mode_change_errors / mode_change_tap | 0 errors / at most 0.1 ns | 0 / 0.019 ns | ss and ff, -40 and 125 C | extracted column |
 | reset_write_errors | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | decoder_onehot_errors | 0 errors | 0 | all corners, -40 and 125 C | schematic decoder |
 | model_march_errors, the model's march in both modes | 0 errors | 0 | all corners, -40 and 125 C | model |
@@ -134,23 +134,23 @@ The project's own rows, in the same run:
 | power_up_zero / power_up_cold, each mode, 0.1 and 10 us ramps | 0 errors | 0 | fs 125 C 11 uA, ss -40 C 9 uA | extracted column |
 | keep_alive_errors, vdd from 1.98 to 1.4 V and back while idle | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | logic_gates, routed netlist with the flow's SDF | 0 failures | 0 | ss_n40C_1v60, ss_n40C_1v40, ff_n40C_1v95 | routed sequencer in Icarus |
-| flow_setup_slack_clk / flow_hold_slack_clk | at least 0 ns | 0.703 / 0.261 ns | | routed sequencer |
-| flow_setup_slack_gating / flow_hold_slack_gating | at least 0 ns | 3.601 / 0.240 ns | | routed sequencer |
-| flow_address_lead / flow_address_after_read_enable | at least 0 ns | 4.670 / 0.373 ns | | routed sequencer |
-| flow_write_data_lag / flow_address_after_write_enable | at least 0 ns | 0.168 / 0.103 ns | | routed sequencer |
-| flow_mode_lag | at least 0 ns | 0.106 ns | | routed sequencer |
-| flow_phase_budget, phase outputs against 1.5 ns | at least 0 ns | 0.089 ns | ss_n40C_1v60, ss_100C_1v60 | routed sequencer |
-| flow_enable_fall_margin | at least 0 ns | 0.076 ns | ff at 1.95 and 1.65 V | routed sequencer |
-| flow_enable_lead_lv, enables ahead of address_q at 1.4 V | at most 0.17 ns | -24.094 ns (the enables trail) | 1.4 V, slow Liberty | routed sequencer |
-| flow_sequencer_current, 50 MHz, tt_025C_1v80 | reported | 53.0 uA | | routed sequencer, power report |
-| flow_sequencer_leakage_tt / _ff | reported | 0.19 / 439.6 nA | tt_025C_1v80 / ff_100C_1v65 | routed sequencer, power report |
+| flow_setup_slack_clk / flow_hold_slack_clk | at least 0 ns | 0.697 / 0.263 ns | | routed sequencer |
+| flow_setup_slack_gating / flow_hold_slack_gating | at least 0 ns | 3.570 / 0.238 ns | | routed sequencer |
+| flow_address_lead / flow_address_after_read_enable | at least 0 ns | 4.659 / 0.413 ns | | routed sequencer |
+| flow_write_data_lag / flow_address_after_write_enable | at least 0 ns | 0.040 / 0.151 ns | | routed sequencer |
+| flow_mode_lag | at least 0 ns | 0.052 ns | | routed sequencer |
+| flow_phase_budget, phase outputs against 1.5 ns | at least 0 ns | 0.181 ns | ss_n40C_1v60, ss_100C_1v60 | routed sequencer |
+| flow_enable_fall_margin | at least 0 ns | 0.124 ns | ff_n40C_1v95 | routed sequencer |
+| flow_enable_lead_lv, enables ahead of address_q at 1.4 V | at most 0.17 ns | -24.079 ns (the enables trail) | 1.4 V, slow Liberty | routed sequencer |
+| flow_sequencer_current, 50 MHz, tt_025C_1v80 | reported | 55.1 uA | | routed sequencer, power report |
+| flow_sequencer_leakage_tt / _ff | reported | 0.21 / 466.0 nA | tt_025C_1v80 / ff_100C_1v65 | routed sequencer, power report |
 | column_zero_development (signoff/column.toml), rwl to vref - 100 mV | at most 0.4 ns | 0.14 ns | ss | extracted column alone |
 
 Margins and sums, each from the goals of the same run. The margins take the worst mean with the
 worst sigma over corners and temperatures. The read margins take the smallest signal of each data
 value, ibias ends included, less the largest mean latch offset and five sigmas of the read path
 (30 samples where each value's signal is smallest, a 1 at sf, 125 C and 9 uA, a 0 at fs, 125 C
-and 11 uA: 4.4 and 84.6 mV in fast mode, 3.6 and 21.3 mV in low-voltage mode) and the latch
+and 11 uA: 4.4 and 84.6 mV in fast mode, 3.7 and 23.8 mV in low-voltage mode) and the latch
 combined.
 
 | Goal | Bound | Figure |
@@ -158,11 +158,11 @@ combined.
 | Hold SNM, q low / q high, mean minus five sigma | at least 180 mV | 455.4 / 473.6 mV |
 | Write margin, write 0 / write 1, mean minus five sigma | at least 200 mV | 254.3 / 252.5 mV |
 | Retention voltage, q low / q high, mean plus five sigma | 500 mV stretch | 462.2 / 463.3 mV, met |
-| Read access, mean plus five sigma, ss, -40 C, 9 uA (design review D2) | at most 4 ns | 3.36 ns |
-| Read margin of a 1 / a 0, fast mode | at least 0 mV | 448.4 / 235.8 mV |
-| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 383.9 / 785.7 mV |
-| Macro current, transistors plus routed sequencer (design review R10) | at most 250 uA | 239.4 uA |
-| Standby from vdd_lv plus the sequencer's leakage, ff, 125 C, 1.6 V | at most 4 uA | 3.47 uA |
+| Read access, mean plus five sigma, ss, -40 C, 9 uA (design review D2) | at most 4 ns | 3.32 ns |
+| Read margin of a 1 / a 0, fast mode | at least 0 mV | 448.4 / 235.9 mV |
+| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 384.2 / 777.8 mV |
+| Macro current, transistors plus routed sequencer (design review R10) | at most 250 uA | 241.1 uA |
+| Standby from vdd_lv plus the sequencer's leakage, ff, 125 C, 1.6 V | at most 4 uA | 3.49 uA |
 | The same at tt, 27 C, 1.5 V | at most 0.1 uA | 0.028 uA |
 | Access-enable margin less the enables' lead (second review S5) | at least 0 ns | 24.3 ns, no longer a race (see below) |
 
@@ -181,10 +181,10 @@ driver, is caught by LVS of the column. The drawn column is clean in the kit's K
 in Magic's full rules and matches its schematic in netgen. The crossings of the specification's
 ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing sweeps in
 doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md; each names
-its own run, made on earlier circuits. The commits after b1ec095 change only documents, the
-reason of the offset stretch on signoff/pending, the datasheet's plots, which name their own
-run, how the plot script names a changed file in its captions, and a comment in
-benches/standby_lv.sp that still named the 10 ns step cap.
+its own run, made on earlier circuits. The commits after 277d47b change only documents, the
+run named by the offset stretch's row on signoff/pending, the datasheet's plots, which name
+their own run, and how the reset test wires its two sequencers held in reset from time 0, after
+which logic_reset alone was run again (`signoff sim`, 0 unknown outputs).
 
 ## Running it
 
@@ -215,8 +215,9 @@ The columns in this run are the extracted drawing, and the decoder, delay line, 
 standby block are schematics.
 
 `make test` runs the pytest suite and then the whole sign-off of the drawn column and of the
-macro. It takes about an hour on 8 cores: 61.5 minutes and 460 CPU-minutes in the run named
-above, over the 50 minutes that a CI run may take. doc/design_notes.md gives each bench's cost.
+macro. It takes about an hour on 8 cores: 54.9 minutes and 412 CPU-minutes in the run named
+above, over the 50 minutes and 400 CPU-minutes that a CI run may take. doc/design_notes.md gives
+each bench's cost.
 
 ```
 make test

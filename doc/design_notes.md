@@ -360,8 +360,10 @@ load (enable low). The routed flop's clear is a level, so the gates were right. 
 outputs, the mode load and the data gate now take held, the level of stop or a cleared run, and
 logic_reset runs reset_n low from time 0 over a rising edge with enable low and high. The logic
 bench and logic_gates hold reset from time 0 as well. In the flow the change moved phase-output
-delays by -28 ps and the data flops by +48 ps at ss_n40C_1v60, and flow_write_data_lag went from
-0.168 to 0.040 ns (flow bench).
+delays by -28 ps and the data flops by +48 ps at ss_n40C_1v60, flow_write_data_lag went from
+0.168 to 0.040 ns, and the setup of enable and write grew from 1.46 to 2.12 ns at ss_n40C_1v60
+and from 2.73 to 4.01 ns at 1.40 V, inside the quarter period for which the inputs are held
+(flow bench on both RTL versions).
 
 ## Standby
 
@@ -639,49 +641,50 @@ ss, 125 C and tt, -40 C, each in a read after wake. With the 1 ns cap back the s
 read right (`signoff sim` of both benches at ss and tt, -40 and 125 C, at each ibias that their
 rows use), so the long steps, not the circuit, gave the wrong bits.
 
-**The whole CI still takes an hour.** `.ci/run` on a clean clone of commit b1ec095, beside a copy
-of the shared folder, with an empty HOME on the 8-CPU machine, printed "CI time: 3692 s"
-(61.5 min) and used 460 CPU-minutes (27,223 s user and 387 s system under `/usr/bin/time -v`),
-over the 50 minutes and 400 CPU-minutes that a CI run may take. Both configurations signed off
-(SIGNOFF PASS). Its largest process took 2,745,168 KiB. The run of commit 8cad77e before it took
-62.2 min and 463 CPU-minutes. The table gives each bench's runs in the sign-off of the macro,
-from the start and end of each run's log (one core a run, so wall time is CPU time), and when
-its first run started and its last ended, counted from the first start. The spec rows took
-3,460 s with 8 jobs, the planted faults 99 s and `make` with the flow about 2 minutes.
+**The whole CI still takes close to an hour.** `.ci/run` on a clean clone of commit 277d47b,
+beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed "CI time:
+3295 s" (54.9 min) and used 412 CPU-minutes (24,316 s user and 411 s system under
+`/usr/bin/time -v`), over the 50 minutes and 400 CPU-minutes that a CI run may take. Both
+configurations signed off (SIGNOFF PASS). Its largest process took 2,745,280 KiB. The run of
+commit b1ec095 before it took 61.5 min and 460 CPU-minutes on the same benches, with the
+sequencer's delays of that commit. The table gives each bench's runs in the sign-off of the
+macro, from the start and end of each run's log (one core a run, so wall time is CPU time), and
+when its first run started and its last ended, counted from the first start. The spec rows took
+3,102 s with 8 jobs, the planted faults 90 s and `make` with the flow about 2 minutes.
 
 | Bench | Runs | CPU-minutes | Longest run, s | Minutes into the run |
 |---|---|---|---|---|
-| macro_fast | 11 | 140.3 | 1,055 | 0.0 to 23.9 |
-| macro_lv | 10 | 129.4 | 880 | 13.1 to 38.9 |
-| access | 41 | 25.8 | 47 | 26.2 to 44.9 |
-| offset | 300 | 16.9 | 7 | 29.6 to 35.5 |
-| rbl_lv | 73 | 14.5 | 16 | 35.9 to 47.6 |
-| retention | 300 | 14.3 | 5 | 37.9 to 39.9 |
-| rbl_fast | 73 | 12.2 | 14 | 35.5 to 46.0 |
-| mode_change | 4 | 12.1 | 196 | 47.4 to 50.7 |
-| model | 10 | 11.0 | 81 | 39.9 to 42.0 |
-| standby_fast | 13 | 10.7 | 57 | 51.4 to 54.5 |
-| standby_current_lv | 6 | 9.7 | 103 | 50.2 to 52.4 |
-| standby_lv | 13 | 9.3 | 48 | 52.6 to 54.5 |
-| standby_current | 6 | 8.3 | 85 | 48.6 to 51.4 |
-| keep_alive | 4 | 7.6 | 138 | 55.1 to 57.6 |
-| power_up_fast | 4 | 5.3 | 97 | 54.1 to 56.0 |
-| supply_current | 1 | 5.0 | 301 | 39.9 to 44.9 |
-| hold_snm | 300 | 4.3 | 1 | 36.3 to 37.4 |
-| power_up_lv | 4 | 3.3 | 56 | 54.4 to 55.5 |
-| decoder | 10 | 2.8 | 22 | 47.8 to 48.8 |
-| write_margin | 300 | 2.7 | 0 | 37.4 to 37.9 |
-| reset_write | 4 | 1.8 | 36 | 47.5 to 48.2 |
-| logic_gates | 1 | 1.8 | 108 | 55.7 to 57.5 |
-| flow | 1 | 1.5 | 87 | 41.0 to 42.5 |
-| enable_delay | 10 | 0.9 | 7 | 55.4 to 55.7 |
-| logic_bench, logic_reset | 2 | under 0.1 | 1 | 41.0 |
-| all | | 451.5 | | 0 to 57.6 |
+| macro_fast | 11 | 135.3 | 974 | 0.0 to 23.6 |
+| macro_lv | 10 | 121.3 | 814 | 12.5 to 36.3 |
+| access | 41 | 23.0 | 47 | 25.9 to 41.9 |
+| offset | 300 | 14.0 | 5 | 28.5 to 33.4 |
+| rbl_lv | 73 | 12.6 | 16 | 33.7 to 44.0 |
+| model | 10 | 11.7 | 84 | 37.4 to 39.7 |
+| mode_change | 4 | 11.0 | 172 | 43.9 to 46.8 |
+| retention | 300 | 10.6 | 3 | 35.7 to 37.4 |
+| rbl_fast | 73 | 8.8 | 13 | 33.4 to 42.7 |
+| standby_current | 6 | 7.3 | 78 | 45.1 to 47.6 |
+| standby_current_lv | 6 | 7.2 | 75 | 46.5 to 48.1 |
+| standby_fast | 13 | 7.1 | 40 | 47.5 to 49.5 |
+| standby_lv | 13 | 6.2 | 31 | 48.3 to 49.6 |
+| keep_alive | 4 | 5.1 | 100 | 49.9 to 51.6 |
+| supply_current | 1 | 4.5 | 273 | 37.4 to 41.9 |
+| power_up_fast | 4 | 3.4 | 62 | 49.2 to 50.4 |
+| decoder | 10 | 3.2 | 26 | 44.4 to 45.4 |
+| hold_snm | 300 | 2.3 | 1 | 34.2 to 35.2 |
+| power_up_lv | 4 | 2.0 | 36 | 49.5 to 50.2 |
+| reset_write | 4 | 1.7 | 32 | 44.0 to 44.6 |
+| flow | 1 | 1.3 | 77 | 38.6 to 39.8 |
+| write_margin | 300 | 1.3 | 0 | 35.2 to 35.7 |
+| logic_gates | 1 | 1.2 | 69 | 50.4 to 51.5 |
+| enable_delay | 10 | 0.6 | 4 | 50.2 to 50.4 |
+| logic_bench, logic_reset | 2 | under 0.1 | 1 | 38.5 to 38.6 |
+| all | | 402.6 | | 0 to 51.6 |
 
-The 21 march runs are 60 % of it, and with supply_current and the standby-current runs the whole
-macro takes two thirds. They run first and side by side, eight at a time, and each then takes
-about a quarter longer than alone: macro_fast at tt, 27 C took 727 s of transient time in
-`make march` after the CI run (the datasheet plots ran beside it for its first four minutes) and
-895 s in the CI run, both in 39,302 iterations. So the CI budget is missed, and what remains is
-the cost of a macro run itself. A 2-core runner would need about
-230 minutes, over a 120-minute CI run.
+The 21 march runs are 64 % of it, and with supply_current and the standby-current runs the whole
+macro takes two thirds. They run first and side by side, eight at a time. macro_fast at tt,
+27 C took 733 s of transient time in this run in 39,497 iterations, against 895 s in the run of
+b1ec095 and 727 s alone in `make march` after that run (both in 39,302 iterations), so how much
+the side-by-side runs slow each other varies from run to run. The CI budget is missed either
+way, and what remains is the cost of a macro run itself. A 2-core runner would need about
+210 minutes, over a 120-minute CI run.
