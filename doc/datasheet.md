@@ -8,7 +8,7 @@ from one supply pin in two modes that differ only in sense timing, and needs a 1
 current from outside. A sequencer written in SystemVerilog takes the command at the rising
 clock edge and times precharge, wordline and sense enable for the high half of the cycle.
 
-Every figure here comes from one `.ci/run` on a clean clone of commit b1ec095 on 2026-12-26,
+Every figure here comes from one `.ci/run` on a clean clone of commit 277d47b on 2026-12-27,
 which ran the whole sign-off (SIGNOFF PASS), unless a plot or a paragraph names another run.
 
 ## Block diagram
@@ -107,10 +107,10 @@ the setup and hold below at its pins (static timing with a 5 % derate, from the 
 
 | Pins | Setup / hold, fast mode, ss_n40C_1v60 | ss at 1.40 V | ff_n40C_1v95 | ff at 1.65 V |
 |---|---|---|---|---|
-| enable, write | 1.46 / -0.06 ns | 2.73 / -0.11 ns | 0.41 / 0.00 ns | 0.55 / 0.00 ns |
-| address | 0.33 / 1.13 ns | 0.74 / 1.94 ns | 0.00 / 0.35 ns | 0.00 / 0.47 ns |
-| data_in | 0.25 / 0.26 ns | 0.62 / 0.51 ns | 0.03 / 0.08 ns | 0.04 / 0.12 ns |
-| mode | 1.00 / -0.30 ns | 1.93 / -0.45 ns | 0.22 / -0.09 ns | 0.32 / -0.12 ns |
+| enable, write | 2.12 / -0.03 ns | 4.01 / -0.05 ns | 0.56 / 0.00 ns | 0.78 / 0.00 ns |
+| address | 0.34 / 1.24 ns | 0.75 / 2.16 ns | 0.00 / 0.38 ns | 0.00 / 0.52 ns |
+| data_in | 0.17 / 0.30 ns | 0.45 / 0.57 ns | 0.01 / 0.09 ns | 0.02 / 0.13 ns |
+| mode | 1.01 / -0.27 ns | 2.08 / -0.41 ns | 0.21 / -0.09 ns | 0.31 / -0.11 ns |
 
 The address is held for longer than the other pins, because its latch closes behind a buffered
 copy of the clock, which keeps the address still until both enables have fallen.
@@ -119,7 +119,9 @@ copy of the clock, which keeps the address still until both enables have fallen.
 
 reset_n low clears precharge_n, read_enable, write_enable and sense_start at once, without
 waiting for a clock edge, and mode_q loads the mode pin at every rising edge while reset_n is
-low. The reset ends at the first falling clock edge after reset_n rises, so the first command is
+low. The RTL does the same with reset_n low from time 0, so a chip simulation that starts in
+reset sees these four outputs low at once and mode_q and data_q known after the first rising
+edge. The reset ends at the first falling clock edge after reset_n rises, so the first command is
 taken at the next rising edge when reset_n rises while the clock is high, and one rising edge
 later when it rises while the clock is low. A release right at a falling edge may take either.
 A reset in the middle of a write leaves the word being written undefined, because its write was
@@ -187,13 +189,13 @@ The standby figures hold under three conditions that a chip must meet or budget 
 - The ibias source is off, or its current is counted. The pin is clamped to ground in standby,
   so a source that stays on sends its whole current (9 to 11 uA) into the clamp.
 - The sequencer stays on vdd in standby. Its leakage is taken from the flow's power report,
-  0.19 nA at tt_025C_1v80 and 440 nA at ff_100C_1v65, the hottest Liberty corner at
+  0.21 nA at tt_025C_1v80 and 466 nA at ff_100C_1v65, the hottest Liberty corner at
   the low-voltage supply. The kit's Liberty stops at 100 C, so the 125 C sum below understates
   that share.
 
 | Sum with the sequencer's leakage | Bound | Figure |
 |---|---|---|
-| ff, 125 C, 1.6 V (sequencer at ff_100C_1v65) | at most 4 uA | 3.47 uA |
+| ff, 125 C, 1.6 V (sequencer at ff_100C_1v65) | at most 4 uA | 3.49 uA |
 | tt, 27 C, 1.5 V (sequencer at tt_025C_1v80) | at most 0.1 uA | 0.028 uA |
 
 data_out is low while sleep is high and is undefined after sleep falls until the first read.
@@ -263,20 +265,20 @@ others).
 | Checkerboard march and inverse, fast mode 50 MHz, typical | 0 errors | 0 errors | tt | macro on transistors, extracted columns |
 | The same at every corner | 0 errors | 0 errors | all corners, -40 and 125 C | macro on transistors, extracted columns |
 | The same, low-voltage mode 10 MHz | 0 errors | 0 errors | all corners, -40 and 125 C | macro on transistors, extracted columns |
-| Read access, clock at the macro pin to data_out, 1.62 V | at most 4 ns | 3.11 ns | ss, -40 C | extracted column |
-| Read access with ibias at 9 uA, 1.62 V | at most 4 ns | 3.23 ns | ss, -40 C | extracted column |
-| Read access with ibias at 9 uA, 1.62 V, mean / sigma of 30 mismatch samples | mean at most 4 ns | 3.212 / 0.030 ns | ss, -40 C | extracted column |
+| Read access, clock at the macro pin to data_out, 1.62 V | at most 4 ns | 3.08 ns | ss, -40 C | extracted column |
+| Read access with ibias at 9 uA, 1.62 V | at most 4 ns | 3.20 ns | ss, -40 C | extracted column |
+| Read access with ibias at 9 uA, 1.62 V, mean / sigma of 30 mismatch samples | mean at most 4 ns | 3.184 / 0.027 ns | ss, -40 C | extracted column |
 | Sense latch offset, sigma | at most 8 mV | 5.71 mV | ff, 125 C | extracted column |
 | Sense latch offset, sigma, stretch | at most 5 mV | 5.71 mV, missed | ff, 125 C | extracted column |
 | Sense latch offset, mean, kick included | within 60 mV | -5.6 mV | fs, 125 C | extracted column |
 | rbl signal at sense enable, 15 worst-case leakers, fast mode | at least 100 mV | 490 mV | sf, 125 C | extracted column |
-| rbl signal at sense enable, 15 worst-case leakers, low-voltage mode | at least 100 mV | 429 mV | sf, -40 C | extracted column |
+| rbl signal at sense enable, 15 worst-case leakers, low-voltage mode | at least 100 mV | 424 mV | sf, -40 C | extracted column |
 | rbl signal of a 1 / a 0, fast mode | at least 100 mV | 490 / 833 mV | sf 125 C / fs 125 C | extracted column |
-| rbl signal of a 1 / a 0, low-voltage mode | at least 100 mV | 429 / 940 mV | sf -40 C / fs 125 C | extracted column |
-| rbl signal of a 1 with ibias at 9 uA, fast / low-voltage mode | at least 100 mV | 496 / 423 mV | sf, 125 C | extracted column |
-| rbl signal of a 0 with ibias at 11 uA, fast / low-voltage mode | at least 100 mV | 666 / 901 mV | fs, 125 C | extracted column |
+| rbl signal of a 1 / a 0, low-voltage mode | at least 100 mV | 424 / 943 mV | sf -40 C / fs 125 C | extracted column |
+| rbl signal of a 1 with ibias at 9 uA, fast / low-voltage mode | at least 100 mV | 496 / 428 mV | sf, 125 C | extracted column |
+| rbl signal of a 0 with ibias at 11 uA, fast / low-voltage mode | at least 100 mV | 666 / 906 mV | fs, 125 C | extracted column |
 | Write-bitline swing while data_in changes during reads, fast / low-voltage mode | at most 100 mV | 53 / 47 mV | ff -40 C / sf -40 C | extracted column |
-| First read after a change to low-voltage mode without reset, errors / tap error | 0 errors / at most 0.1 ns | 0 / 0.012 ns | ss and ff, -40 and 125 C | extracted column |
+| First read after a change to low-voltage mode without reset, errors / tap error | 0 errors / at most 0.1 ns | 0 / 0.019 ns | ss and ff, -40 and 125 C | extracted column |
 | Words read back after a reset in the middle of a write to another word | 0 errors | 0 | ss and ff, -40 and 125 C | extracted column |
 | Each wordline at its own address only | 0 errors | 0 | all corners, -40 and 125 C | schematic decoder |
 | Access-enable margin at the low-voltage supply | at least 0 ns | 0.180 ns | ff, 125 C, 1.6 V | schematic decoder |
@@ -292,19 +294,19 @@ others).
 | Write margin at 1.4 V, write 1, mean / sigma | mean at least 200 mV | 324.6 / 14.4 mV | fs 125 C / sf 125 C | schematic cell |
 | Data retention voltage, q low, mean / sigma, stretch | mean at most 500 mV | 342.5 / 23.9 mV | sf -40 C / fs -40 C | schematic cell |
 | Data retention voltage, q high, mean / sigma, stretch | mean at most 500 mV | 345.2 / 23.6 mV | sf -40 C / fs -40 C | schematic cell |
-| Supply current of the transistors, alternating read and write at 50 MHz, 1.8 V, 27 C, divider included | at most 250 uA | 186.4 uA | tt | macro on transistors, extracted columns |
-| Model read access against the extracted column, fast mode | within 15 % | 1.6 % (1.906 against 1.877 ns) | ff, 125 C | model and extracted column |
+| Supply current of the transistors, alternating read and write at 50 MHz, 1.8 V, 27 C, divider included | at most 250 uA | 185.9 uA | tt | macro on transistors, extracted columns |
+| Model read access against the extracted column, fast mode | within 15 % | 1.6 % (1.895 against 1.866 ns) | ff, 125 C | model and extracted column |
 | Model march in both modes at the corner's own parameters | 0 errors | 0 | all corners, -40 and 125 C | model |
 | Sequencer bench around the array model | 0 failures | 0 | | RTL in Icarus |
 | Sequencer reset test, unknown outputs | 0 outputs | 0 | | RTL in Icarus |
 | Routed sequencer with the flow's SDF, reset and sleep released in both clock phases | 0 failures | 0 | ss_n40C_1v60, ss_n40C_1v40, ff_n40C_1v95 | routed sequencer in Icarus |
-| Sequencer, worst setup / hold slack over every check session, 5 % derate | at least 0 ns | 0.106 / 0.103 ns | ss_100C_1v40 / ff_n40C_1v95 | routed sequencer |
-| Sequencer, setup / hold slack of the clk path group | at least 0 ns | 0.703 / 0.261 ns | | routed sequencer |
-| Sequencer, setup / hold slack of the clock-gating checks | at least 0 ns | 3.601 / 0.240 ns | | routed sequencer |
-| Sequencer, phase outputs against 1.5 ns of clock to output, fast mode | at least 0 ns | 0.089 ns | ss_n40C_1v60, ss_100C_1v60 | routed sequencer |
-| Sequencer, address_q after the enables fall, inputs moving at the falling edge | at least 0 ns | 0.076 ns | ff at 1.95 and 1.65 V | routed sequencer |
+| Sequencer, worst setup / hold slack over every check session, 5 % derate | at least 0 ns | 0.040 / 0.151 ns | ss_n40C_1v40 / ff_n40C_1v95 | routed sequencer |
+| Sequencer, setup / hold slack of the clk path group | at least 0 ns | 0.697 / 0.263 ns | | routed sequencer |
+| Sequencer, setup / hold slack of the clock-gating checks | at least 0 ns | 3.570 / 0.238 ns | | routed sequencer |
+| Sequencer, phase outputs against 1.5 ns of clock to output, fast mode | at least 0 ns | 0.181 ns | ss_n40C_1v60, ss_100C_1v60 | routed sequencer |
+| Sequencer, address_q after the enables fall, inputs moving at the falling edge | at least 0 ns | 0.124 ns | ff_n40C_1v95 | routed sequencer |
 | Sequencer, routing violations | 0 | 0 | | routed sequencer |
-| Sequencer current, 50 MHz, tt_025C_1v80 | reported | 53.0 uA | | routed sequencer, power report |
+| Sequencer current, 50 MHz, tt_025C_1v80 | reported | 55.1 uA | | routed sequencer, power report |
 | Column area | reported | 659.7 um2 (6.0 by 109.95 um) | | drawn column |
 
 ### Margins at five sigma
@@ -313,19 +315,19 @@ Each margin takes the worst mean and the worst sigma over the corners and temper
 same run. A read margin takes the smallest signal of each data value, ibias ends included, less
 the largest mean latch offset and five sigmas of the read path and the latch combined. The read
 path's own spread comes from 30 samples where each value's signal is smallest: a 1 at sf, 125 C
-with 9 uA (4.4 mV in fast mode, 3.6 mV in low-voltage mode) and a 0 at fs, 125 C with 11 uA
-(84.6 and 21.3 mV).
+with 9 uA (4.4 mV in fast mode, 3.7 mV in low-voltage mode) and a 0 at fs, 125 C with 11 uA
+(84.6 and 23.8 mV).
 
 | Margin | Bound | Figure |
 |---|---|---|
 | Hold SNM, q low / q high, mean minus five sigma | at least 180 mV | 455.4 / 473.6 mV |
 | Write margin, write 0 / write 1, mean minus five sigma | at least 200 mV | 254.3 / 252.5 mV |
 | Retention voltage, q low / q high, mean plus five sigma, stretch | at most 500 mV | 462.2 / 463.3 mV |
-| Read access at ss, -40 C, 1.62 V, 9 uA, mean plus five sigma | at most 4 ns | 3.36 ns |
-| Read margin of a 1 / a 0, fast mode | at least 0 mV | 448.4 / 235.8 mV |
-| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 383.9 / 785.7 mV |
-| Supply current of the transistors plus the routed sequencer | at most 250 uA | 239.4 uA |
-| Standby current from vdd_lv plus the sequencer's leakage, ff, 125 C / tt, 27 C | at most 4 / 0.1 uA | 3.47 / 0.028 uA |
+| Read access at ss, -40 C, 1.62 V, 9 uA, mean plus five sigma | at most 4 ns | 3.32 ns |
+| Read margin of a 1 / a 0, fast mode | at least 0 mV | 448.4 / 235.9 mV |
+| Read margin of a 1 / a 0, low-voltage mode | at least 0 mV | 384.2 / 777.8 mV |
+| Supply current of the transistors plus the routed sequencer | at most 250 uA | 241.1 uA |
+| Standby current from vdd_lv plus the sequencer's leakage, ff, 125 C / tt, 27 C | at most 4 / 0.1 uA | 3.49 / 0.028 uA |
 
 The goal that held the access enable's margin against the enables' lead at 1.4 V reads 24.3 ns,
 because address_q now settles while the clock is low and the enables trail it by most of the low
@@ -335,17 +337,18 @@ phase; it no longer measures a race and is kept as printed.
 
 The column is drawn: 6.0 um wide and 109.95 um tall (659.7 um2), with the sense latch at the
 bottom, the write driver, the 16 bitcells and the precharge at the top. Sixteen columns abutted
-at the 6.0 um pitch take 96 um by 110 um, about 0.011 mm2. The routed sequencer is 62.9 um
-square at 20 % utilisation (746 um2 of cells), which leaves room for its pins on two edges. The
-decoder, delay line and reference are not drawn, so the macro's own outline is not fixed yet.
+at the 6.0 um pitch take 96 um by 110 um, about 0.011 mm2. The routed sequencer is 61.9 um
+square with 921 um2 of cells, buffers and taps included (27 % of its core), which leaves room
+for its pins on two edges. The decoder, delay line and reference are not drawn, so the
+macro's own outline is not fixed yet.
 
 ![Drawn column](column_layout.png)
 
 ### Supply current
 
 At 1.8 V, 27 C and the typical corner, with read and write alternating at 50 MHz and
-checkerboard data, the transistors of the macro (extracted columns) draw 186.4 uA and the
-routed sequencer 53.0 uA from its power report, 239.4 uA in all against the limit of 250 uA.
+checkerboard data, the transistors of the macro (extracted columns) draw 185.9 uA and the
+routed sequencer 55.1 uA from its power report, 241.1 uA in all against the limit of 250 uA.
 The divider draws a constant share of it. The delay-line bias comes into the ibias pin from
 outside and is not in the figure.
 
@@ -383,6 +386,6 @@ runs at 10 MHz, so its longer access is within its 50 ns high phase.
 
 The three plots of this section are drawn by `python3 -m dingo.datasheet_plots`, which runs
 `signoff sim` on a copy of the sign-off configuration and names its run in each caption (about
-4 CPU-minutes). They are not taken from the CI run of the table above. Their figures are 3.08 ns
-for the slowest read, against 3.11 ns from the access bench, whose coarser step cap adds about
-20 ps, 5.71 mV of offset sigma and 516.1 mV of mean hold SNM with q low, as in the table.
+4 CPU-minutes). They are not taken from the CI run of the table above. Their figures are 3.05 ns
+for the slowest read, against 3.08 ns from the access bench, whose coarser step cap adds 24 ps
+here, 5.71 mV of offset sigma and 516.1 mV of mean hold SNM with q low, as in the table.
