@@ -71,31 +71,27 @@ module sequencer_reset;
         return {data_q, address_q, mode_q, sense_start, write_enable, read_enable, precharge_n};
     endfunction
 
-    task automatic check(string where, int count);
-        logic [24:0] value;
-        value = outputs();
-        checks++;
+    // the first count bits of value that are unknown, each printed
+    function automatic logic [24:0] unknown_bits(logic [24:0] value, int count, string where);
+        logic [24:0] found = '0;
         for (int i = 0; i < count; i++) begin
             if ($isunknown(value[i])) begin
                 $display("unknown %s = %b %s, at %0.1f ns", bit_name(i), value[i], where, $realtime);
-                unknown_seen[i] = 1'b1;
+                found[i] = 1'b1;
             end
         end
+        return found;
+    endfunction
+
+    task automatic check(string where, int count);
+        checks++;
+        unknown_seen |= unknown_bits(outputs(), count, where);
     endtask
 
     task automatic check_power_up(string where, int count);
-        logic [24:0] value;
         checks++;
-        for (int k = 0; k < 2; k++) begin
-            value = power_up_outputs[k];
-            for (int i = 0; i < count; i++) begin
-                if ($isunknown(value[i])) begin
-                    $display("unknown %s = %b %s, enable %0d, at %0.1f ns", bit_name(i), value[i], where, k,
-                             $realtime);
-                    power_up_unknown[k][i] = 1'b1;
-                end
-            end
-        end
+        for (int k = 0; k < 2; k++)
+            power_up_unknown[k] |= unknown_bits(power_up_outputs[k], count, $sformatf("%s, enable %0d", where, k));
     endtask
 
     initial begin
