@@ -15,7 +15,7 @@ The table keeps each failing case, its severity, the fix, and the test or run
 that covers it. A run named here is
 a signoff row or bench of signoff/dingo_bank.toml, and "pending" means the
 cover is on the open list in signoff/pending. The rows named for D1 to D4, D7
-and P10 were met in the clean-clone CI run of commit 277d47b (SIGNOFF PASS),
+and P10 were met in the clean-clone CI run of commit c090199 (SIGNOFF PASS),
 whose figures the README and the datasheet give.
 
 .. list-table::

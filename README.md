@@ -73,7 +73,7 @@ applies.
 
 ## Results
 
-Figures from one `.ci/run` on a clean clone of commit 277d47b (2026-12-27), which ran
+Figures from one `.ci/run` on a clean clone of commit c090199 (2026-12-27), which ran
 `signoff run signoff/column.toml` (SIGNOFF PASS) and `signoff run signoff/dingo_bank.toml -j 8`
 (SIGNOFF PASS). Every bench that holds a column simulated the extracted drawn column, with the
 schematic decoder, delay line, reference, standby block and bridge buffers around it, and the
@@ -181,10 +181,9 @@ driver, is caught by LVS of the column. The drawn column is clean in the kit's K
 in Magic's full rules and matches its schematic in netgen. The crossings of the specification's
 ranges, both ibias ends among them, are in doc/crossings.md, the cell-sizing sweeps in
 doc/cell_sizing.md and the model's marches over temperature in doc/model_march.md; each names
-its own run, made on earlier circuits. The commits after 277d47b change only documents, the
-run named by the offset stretch's row on signoff/pending, the datasheet's plots, which name
-their own run, and how the reset test wires its two sequencers held in reset from time 0, after
-which logic_reset alone was run again (`signoff sim`, 0 unknown outputs).
+its own run, made on earlier circuits. The datasheet's plots name their own run, on commit
+aba6edc, whose circuits, benches and sequencer are those of c090199. The commits after c090199
+change only documents.
 
 ## Running it
 
@@ -215,9 +214,9 @@ The columns in this run are the extracted drawing, and the decoder, delay line, 
 standby block are schematics.
 
 `make test` runs the pytest suite and then the whole sign-off of the drawn column and of the
-macro. It takes about an hour on 8 cores: 54.9 minutes and 412 CPU-minutes in the run named
-above, over the 50 minutes and 400 CPU-minutes that a CI run may take. doc/design_notes.md gives
-each bench's cost.
+macro. It takes close to an hour on 8 cores: 53.6 minutes and 398 CPU-minutes in the run named
+above, inside the 400 CPU-minutes but over the 50 minutes that a CI run may take.
+doc/design_notes.md gives each bench's cost.
 
 ```
 make test

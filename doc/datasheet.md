@@ -8,7 +8,7 @@ from one supply pin in two modes that differ only in sense timing, and needs a 1
 current from outside. A sequencer written in SystemVerilog takes the command at the rising
 clock edge and times precharge, wordline and sense enable for the high half of the cycle.
 
-Every figure here comes from one `.ci/run` on a clean clone of commit 277d47b on 2026-12-27,
+Every figure here comes from one `.ci/run` on a clean clone of commit c090199 on 2026-12-27,
 which ran the whole sign-off (SIGNOFF PASS), unless a plot or a paragraph names another run.
 
 ## Block diagram

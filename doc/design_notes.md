@@ -641,50 +641,51 @@ ss, 125 C and tt, -40 C, each in a read after wake. With the 1 ns cap back the s
 read right (`signoff sim` of both benches at ss and tt, -40 and 125 C, at each ibias that their
 rows use), so the long steps, not the circuit, gave the wrong bits.
 
-**The whole CI still takes close to an hour.** `.ci/run` on a clean clone of commit 277d47b,
-beside a copy of the shared folder, with an empty HOME on the 8-CPU machine, printed "CI time:
-3295 s" (54.9 min) and used 412 CPU-minutes (24,316 s user and 411 s system under
-`/usr/bin/time -v`), over the 50 minutes and 400 CPU-minutes that a CI run may take. Both
-configurations signed off (SIGNOFF PASS). Its largest process took 2,745,280 KiB. The run of
-commit b1ec095 before it took 61.5 min and 460 CPU-minutes on the same benches, with the
-sequencer's delays of that commit. The table gives each bench's runs in the sign-off of the
+**The whole CI still takes close to an hour.** `.ci/run` on a clean clone of commit c090199,
+beside a copy of the shared folder, with an empty HOME on the 8-CPU machine and nothing else
+running, printed "CI time: 3214 s" (53.6 min) and used 398 CPU-minutes (23,462 s user and 418 s
+system under `/usr/bin/time -v`). That is inside the 400 CPU-minutes but over the 50 minutes
+that a CI run may take. Both configurations signed off (SIGNOFF PASS). Its largest process took
+2,745,704 KiB. The run of commit 277d47b before it, with the same circuits and every figure the
+same, took 54.9 min and 412 CPU-minutes, and the run of b1ec095, with the sequencer's earlier
+delays, 61.5 min and 460 CPU-minutes. The table gives each bench's runs in the sign-off of the
 macro, from the start and end of each run's log (one core a run, so wall time is CPU time), and
 when its first run started and its last ended, counted from the first start. The spec rows took
-3,102 s with 8 jobs, the planted faults 90 s and `make` with the flow about 2 minutes.
+2,990 s with 8 jobs, the planted faults 133 s and `make` with the flow about 2 minutes.
 
 | Bench | Runs | CPU-minutes | Longest run, s | Minutes into the run |
 |---|---|---|---|---|
-| macro_fast | 11 | 135.3 | 974 | 0.0 to 23.6 |
-| macro_lv | 10 | 121.3 | 814 | 12.5 to 36.3 |
-| access | 41 | 23.0 | 47 | 25.9 to 41.9 |
-| offset | 300 | 14.0 | 5 | 28.5 to 33.4 |
-| rbl_lv | 73 | 12.6 | 16 | 33.7 to 44.0 |
-| model | 10 | 11.7 | 84 | 37.4 to 39.7 |
-| mode_change | 4 | 11.0 | 172 | 43.9 to 46.8 |
-| retention | 300 | 10.6 | 3 | 35.7 to 37.4 |
-| rbl_fast | 73 | 8.8 | 13 | 33.4 to 42.7 |
-| standby_current | 6 | 7.3 | 78 | 45.1 to 47.6 |
-| standby_current_lv | 6 | 7.2 | 75 | 46.5 to 48.1 |
-| standby_fast | 13 | 7.1 | 40 | 47.5 to 49.5 |
-| standby_lv | 13 | 6.2 | 31 | 48.3 to 49.6 |
-| keep_alive | 4 | 5.1 | 100 | 49.9 to 51.6 |
-| supply_current | 1 | 4.5 | 273 | 37.4 to 41.9 |
-| power_up_fast | 4 | 3.4 | 62 | 49.2 to 50.4 |
-| decoder | 10 | 3.2 | 26 | 44.4 to 45.4 |
-| hold_snm | 300 | 2.3 | 1 | 34.2 to 35.2 |
-| power_up_lv | 4 | 2.0 | 36 | 49.5 to 50.2 |
-| reset_write | 4 | 1.7 | 32 | 44.0 to 44.6 |
-| flow | 1 | 1.3 | 77 | 38.6 to 39.8 |
-| write_margin | 300 | 1.3 | 0 | 35.2 to 35.7 |
-| logic_gates | 1 | 1.2 | 69 | 50.4 to 51.5 |
-| enable_delay | 10 | 0.6 | 4 | 50.2 to 50.4 |
-| logic_bench, logic_reset | 2 | under 0.1 | 1 | 38.5 to 38.6 |
-| all | | 402.6 | | 0 to 51.6 |
+| macro_fast | 11 | 129.8 | 909 | 0.0 to 22.3 |
+| macro_lv | 10 | 116.2 | 780 | 12.0 to 35.5 |
+| access | 41 | 19.9 | 35 | 25.0 to 39.8 |
+| offset | 300 | 13.8 | 5 | 27.2 to 31.9 |
+| rbl_lv | 73 | 12.3 | 13 | 32.3 to 42.1 |
+| rbl_fast | 73 | 10.1 | 12 | 31.9 to 40.7 |
+| retention | 300 | 10.0 | 3 | 34.0 to 35.8 |
+| mode_change | 4 | 10.0 | 153 | 41.9 to 44.5 |
+| model | 10 | 9.9 | 75 | 35.7 to 37.7 |
+| standby_current_lv | 6 | 7.1 | 73 | 44.4 to 45.8 |
+| standby_current | 6 | 6.8 | 72 | 43.0 to 45.3 |
+| keep_alive | 4 | 6.3 | 125 | 47.6 to 49.8 |
+| standby_lv | 13 | 6.0 | 35 | 45.9 to 47.2 |
+| standby_fast | 13 | 6.0 | 38 | 45.2 to 47.1 |
+| power_up_fast | 4 | 4.3 | 76 | 46.7 to 48.3 |
+| supply_current | 1 | 4.1 | 248 | 35.7 to 39.9 |
+| decoder | 10 | 2.9 | 26 | 42.3 to 43.3 |
+| power_up_lv | 4 | 2.4 | 44 | 47.1 to 48.0 |
+| hold_snm | 300 | 2.3 | 1 | 32.6 to 33.6 |
+| reset_write | 4 | 1.5 | 26 | 42.0 to 42.5 |
+| logic_gates | 1 | 1.4 | 81 | 48.2 to 49.6 |
+| write_margin | 300 | 1.3 | 0 | 33.6 to 34.0 |
+| flow | 1 | 1.2 | 74 | 36.7 to 38.0 |
+| enable_delay | 10 | 0.8 | 5 | 47.9 to 48.3 |
+| logic_bench, logic_reset | 2 | under 0.1 | 1 | 36.7 |
+| all | | 386.5 | | 0 to 49.8 |
 
 The 21 march runs are 64 % of it, and with supply_current and the standby-current runs the whole
 macro takes two thirds. They run first and side by side, eight at a time. macro_fast at tt,
-27 C took 733 s of transient time in this run in 39,497 iterations, against 895 s in the run of
-b1ec095 and 727 s alone in `make march` after that run (both in 39,302 iterations), so how much
-the side-by-side runs slow each other varies from run to run. The CI budget is missed either
-way, and what remains is the cost of a macro run itself. A 2-core runner would need about
-210 minutes, over a 120-minute CI run.
+27 C took 716 s of transient time in this run and 733 s in the run of 277d47b, both in 39,497
+iterations, against 895 s in the run of b1ec095 and 727 s alone in `make march` after that run
+(both in 39,302 iterations), so how much the side-by-side runs slow each other varies from run
+to run. The wall-time budget is missed either way, and what remains is the cost of a macro run
+itself. A 2-core runner would need about 200 minutes, over a 120-minute CI run.
